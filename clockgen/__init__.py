@@ -1,0 +1,1 @@
+"""Benches, measurements and models of tatrelock-clockgen."""

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who took no part in it. They worked concrete
+cases through the plan by reading and arithmetic, with a sampled loop model for the loop figures, and
+reported nine faults, all of high severity. A second reading of the plan and the specification added
+the five cases R1 to R5. The table keeps each case, its fix and the test or run that covers it. A test
+marked *not built* does not exist yet, and the part it needs is on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With the dummies on B left off, the top fine code reaches only 0.99 of a coarse step, so no
+       coarse step is overlapped, and forcing the varactors larger puts A after B.
+     - high
+     - The dummies on B hold a fixed number of units on, so B lies later than the loaded A and the
+       fine range is about 1.2 coarse steps. Varactor and interpolator steps are sized equal.
+     - dco bench rows dco_overlap and dco_monotonic at every corner. Unit test of the overlap
+       measurement on a synthetic table with a known 10 % answer (tests/test_measure.py).
+   * - 2
+     - A 7-bit fine code with a 2 ps step fixes the AND delay so short that the longest period at
+       fast is 2.05 ns (487 MHz). Sized for range instead, the jitter sum exceeds 15 ps.
+     - high
+     - 8-bit fine code, a coarse step of 120 ps or more at fast, a fine step of 1.3 ps or less at
+       slow, and a first-order sigma-delta modulator on the fine code.
+     - dco bench rows dco_fmin and dco_fmax at every corner. RTL test of the modulator average
+       (tests/test_rtl.py). Model row jitter: *not built*.
+   * - 3
+     - The first gains ignored the two-cycle latency and gave 2.81 MHz and 1.01 dB of peaking.
+     - high
+     - Kp = 0.165 and Ki = 2.5e-3, designed in z with the z^-2 latency: 2.0 MHz, 0.62 dB.
+     - Model rows bandwidth and peaking: *not built*. The RTL applies these gains.
+   * - 4
+     - KDCO measured across the varactor-interpolator boundary, where the steps differed by up to
+       4:1, put the bandwidth anywhere from 0.76 to 6 MHz.
+     - high
+     - Equal steps in both segments, and KDCO measured at the acquired code minus and plus 16.
+     - cocotb cases with the acquired code in each segment and across the boundary: *not built*.
+   * - 5
+     - Counting one CKV edge in eight reference cycles cannot resolve the fine margin, so a target
+       just short of the next band reads wrong in 44 % of starts and F pegs at a rail.
+     - high
+     - The band search measures phase drift, count and TDC fraction, over 16 cycles, at the code
+       half the overlap above the bottom of the fine range, and steps K once if F settles near an
+       end.
+     - cocotb cases 0.5 MHz either side of a coarse boundary and model row cold_start: *not built*.
+   * - 6
+     - With CKV stopped, wake used a stale count and TDC reading, and a bench that displaced the
+       reference during standby hid the error.
+     - high
+     - The divider is held in reset while RUN is low, the phase reference is zeroed at the first
+       valid sample, and the relock bench moves every reference edge from k0+2 by 1 ns.
+     - Divider deck (benches/divider.sp): the counter stays in reset while RUN is low and counts
+       from the first CKV edge after it rises. Loop row relock and the cocotb wake case: *not built*.
+   * - 7
+     - A deterministic TDC limit-cycles, and the two TDC budgets needed a slow-to-fast ratio that
+       the kit's inverters do not give.
+     - high
+     - Jitter is judged by the time-domain model with the real quantizers, a PRBS-switched delay of
+       about one tap dithers the TDC, and the chain is sized for 21.5 ps a tap at fast.
+     - tdc bench row tdc_span. Model row jitter and the limit-cycle unit test: *not built*.
+   * - 8
+     - Forty reference cycles on about 4,700 transistors take 84 to 156 minutes a corner, past the
+       CI limit.
+     - high
+     - Two runs at every corner: a settling run with behavioural DCO and divider, and a short
+       transistor run started in lock.
+     - Loop bench: both runs print their CPU seconds and accepted time points in the bench log.
+   * - 9
+     - The DCO bench, at three ring periods per code, and the model's re-measurement overran CI.
+     - high
+     - Single-edge open-ring delays, an edge pair per code, and ring periods only at the extreme
+       codes. The full 4,096-code sweep is a make target.
+     - dco bench prints its CPU time, kept under 10 minutes a run. Unit test of the monotonicity
+       check on a table with one reversed step (tests/test_measure.py).
+   * - R1
+     - A coarse code changed on the running ring can leave three edges circulating (mux A falls
+       while the newly enabled gates are still low), so the ring runs near three times its
+       frequency and band search picks a wrong code.
+     - high
+     - Band search holds RUN low while SEL and EN change, long enough for the line to settle, then
+       restarts the ring.
+     - A transistor bench that steps K from 8 to 12 this way: *not built*, with band search.
+   * - R2
+     - When FREF_B lands just ahead of a falling CKV edge, CKR follows within one clock-to-output
+       delay and Q and CNT change while the logic's flops capture them on the same FREF_B edge.
+     - high
+     - The logic registers Q and the CKR-captured count on the falling edge of FREF_B and uses them
+       on the next rising edge. The latency stays z^-2. CKR follows FREF_B by between one
+       clock-to-output delay and one CKV period more.
+     - RTL (rtl/ctrl.sv). The transistor loop run uses this capture.
+   * - R3
+     - NDIV written during standby is accepted, and wake closes the loop on codes for the old N, so
+       F rails and the new frequency is never reached.
+     - high
+     - A calibration-valid flag, set when calibration completes and cleared by an NDIV change or a
+       restart. Wake runs the full cold start when it is clear.
+     - cocotb case: *not built*, with the register block and standby.
+   * - R4
+     - A transistor run of about 22 cycles with the step after 8 ends before the overshoot peak
+       (about 26 cycles after the step), so the agreement rows would compare truncated responses.
+     - high
+     - Settling and overshoot are measured in the settling run (behavioural DCO and divider),
+       continued over 30 cycles after the step. The short transistor run keeps the count and the
+       sign of the correction.
+     - Loop bench settling run. The agreement rows wait for the model: *not built*.
+   * - R5
+     - CLK_OUT passes the band search's trial frequencies (up to 753 MHz at fast) and, on standby
+       entry, a runt pulse to the SoC, because the output buffer has no enable.
+     - high
+     - A CKV-synchronised enable in the output buffer that stops CLK_OUT cleanly before RUN falls
+       or calibration starts, and releases it at lock.
+     - Open: the output buffer has no enable yet. The events need band search and standby, which
+       are *not built*.
