@@ -4,7 +4,7 @@ import os
 import re
 import resource
 import subprocess
-import time
+import threading
 import tomllib
 from pathlib import Path
 
@@ -86,18 +86,27 @@ def run(deck_text, folder, name, minutes=30):
     deck.write_text(deck_text)
     if "SPICE_USERINIT_DIR" not in os.environ:
         spiceinit(folder)
-    start = os.times()
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, timeout=minutes * 60, preexec_fn=_limit_memory, env=os.environ | {"OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, preexec_fn=_limit_memory,
+                                   env=os.environ | {"OMP_NUM_THREADS": "1"})
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
-    end = os.times()
-    text = done.stdout.decode(errors="replace")
+
+    # wait4 gives this run's own CPU time, also while another run goes on beside it.
+    timer = threading.Timer(minutes * 60, process.kill)
+    timer.start()
+    output = process.stdout.read()
+    _, status, usage = os.wait4(process.pid, 0)
+    timed_out = not timer.is_alive()
+    timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if timed_out:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+    seconds = usage.ru_utime + usage.ru_stime
+    text = output.decode(errors="replace")
     log.write_text(text)
     check_log(text, name)
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log}")
-    return text, (end.children_user + end.children_system) - (start.children_user + start.children_system)
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {process.returncode}; see {log}")
+    return text, seconds

@@ -107,10 +107,11 @@ marked *not built* does not exist yet, and the part it needs is on the pending l
      - A transistor run of about 22 cycles with the step after 8 ends before the overshoot peak
        (about 26 cycles after the step), so the agreement rows would compare truncated responses.
      - high
-     - Settling and overshoot are measured in the settling run (behavioural DCO and divider),
-       continued over 30 cycles after the step. The short transistor run keeps the count and the
-       sign of the correction.
-     - Loop bench settling run. The agreement rows wait for the model: *not built*.
+     - Settling and overshoot for the agreement rows are taken from a run with behavioural DCO
+       and divider, started in lock and continued at least 30 cycles after the step. The short
+       transistor run keeps the count and the sign of the correction.
+     - *Not built*: the agreement rows wait for the model. Today's settling run continues 15 cycles
+       after a 1 ns step and gives the settling time only.
    * - R5
      - CLK_OUT passes the band search's trial frequencies (up to 753 MHz at fast) and, on standby
        entry, a runt pulse to the SoC, because the output buffer has no enable.

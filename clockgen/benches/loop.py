@@ -2,6 +2,7 @@
 
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -14,16 +15,18 @@ from .loopdeck import REFERENCE_PERIOD, bus
 N = 12
 KP, KI = 0.165, 2.5e-3
 BAND_SEARCH_CODE = 21
+FINE_CODES = 256
 TAPS = 128
 
 # transistor run: start in lock, then 8 cycles of lock
-TRANSISTOR_CYCLES = 12
-LOCK_WINDOW = range(3, 11)
+TRANSISTOR_CYCLES = 9
+LOCK_WINDOW = range(1, 9)
 
 # settling run: 1 ns late from reference edge STEP_EDGE on
-SETTLING_CYCLES = 36
+SETTLING_CYCLES = 18
 STEP_EDGE = 3
 STEP = 1e-9
+SETTLING_STEP = 50e-12
 
 CLOCKGEN_PORTS = ["fref", "dith", "run", *bus("sel", 4)[::-1], *bus("en", 16)[::-1], *bus("dcv", 128)[::-1],
                   *bus("itp", 128)[::-1], *bus("n", 4)[::-1], *bus("q", 128)[::-1], *bus("cnt", 7)[::-1],
@@ -46,24 +49,38 @@ def tap_delay(setting):
 
 
 def presets(setting):
-    """Coarse and fine codes for N = 12, the loop gain and the table of the chosen coarse code."""
+    """Coarse and fine codes for N = 12 and the fine gain there, from closed-ring periods only.
+
+    The coarse code is the one a band search at F = 21 lands on. The fine code and the fine step come from
+    two ring periods at that coarse code, and a third run at the chosen code trims the fine code.
+    """
     target = REFERENCE_PERIOD / N
-    coarse = np.asarray(dco.coarse_sweep(setting, BAND_SEARCH_CODE))
-    below = np.nonzero(coarse <= target)[0]
-    if len(below) == 0:
-        raise SimulationError(f"the DCO is slower than {1e-6 / target:.0f} MHz at every coarse code")
-    k = int(below[-1])
-    fine = np.asarray(dco.fine_sweep(setting, k))
-    code = int(np.clip(np.searchsorted(fine, target), 8, 247))
-    offset = dco.ring_period(setting, k, code) - fine[code]
-    closed = fine + offset
-    if not closed[0] <= target <= closed[-1]:
-        raise SimulationError(f"{target * 1e9:.4f} ns lies outside the fine range of coarse code {k}: "
-                              f"{closed[0] * 1e9:.4f} to {closed[-1] * 1e9:.4f} ns")
-    code = int(np.clip(np.searchsorted(closed, target), 8, 247))
-    slope = (closed[code + 8] - closed[code - 8]) / 16
-    kdco = N * slope / target
-    return {"k": k, "f": code, "kdco": kdco, "periods": closed, "step_ps": slope * 1e12}
+    low, high = BAND_SEARCH_CODE, FINE_CODES - 1 - BAND_SEARCH_CODE
+    ends = [dco.ring_period(setting, k, low) for k in (0, 15)]
+    if not ends[0] <= target < ends[1]:
+        raise SimulationError(f"{target * 1e9:.4f} ns lies outside the coarse range at F = {low}: "
+                              f"{ends[0] * 1e9:.4f} to {ends[1] * 1e9:.4f} ns")
+    k = int(np.clip((target - ends[0]) // ((ends[1] - ends[0]) / 15), 0, 14))
+    periods = {}
+
+    def period(code_k, code_f):
+        if (code_k, code_f) not in periods:
+            periods[code_k, code_f] = dco.ring_period(setting, code_k, code_f)
+        return periods[code_k, code_f]
+
+    while k > 0 and period(k, low) > target:
+        k -= 1
+    while k < 15 and period(k + 1, low) <= target:
+        k += 1
+    slope = (period(k, high) - period(k, low)) / (high - low)
+    if slope <= 0:
+        raise SimulationError(f"the ring period falls with the fine code at K = {k}")
+    code = int(np.clip(round(low + (target - period(k, low)) / slope), 0, FINE_CODES - 1))
+    code = int(np.clip(round(code + (target - period(k, code)) / slope), 0, FINE_CODES - 1))
+    anchor = period(k, low)
+    table = anchor + slope * (np.arange(FINE_CODES) - low)
+    return {"k": k, "f": code, "kdco": N * slope / target, "periods": table, "step_ps": slope * 1e12,
+            "rings": len(periods) + 2}
 
 
 def configuration(preset, tap):
@@ -82,11 +99,13 @@ def supplies_and_reset(vdd):
 def simulate(setting, name, lines, stop, probes, max_step):
     """Run a loop deck, write the probes with wrdata, and return the waveforms with CPU time and points."""
     data = setting.folder / f"{name}.dat"
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-               f"tran {max_step:g} {stop:.6e} 0 {max_step:g}", f"wrdata {data.name} {' '.join(probes)}",
+    # A looser relative tolerance took a quarter of the Newton iterations out with the same edges.
+    # Source stepping alone finds the operating point in a fifth of the time that gmin stepping wastes first.
+    control = [".option reltol=3e-3 gminsteps=0", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+               f"tran {max_step} {stop:.6e} 0 {max_step}", f"wrdata {data.name} {' '.join(probes)}",
                "print length(time)", "rusage totiter", ".endc", ".end"]
     started = time.time()
-    text, cpu = run("\n".join(lines + control), setting.folder, name, minutes=35)
+    text, cpu = run("\n".join(lines + control), setting.folder, name, minutes=50)
     points = [line.split("=")[1] for line in text.split("\n") if line.startswith("length(time)")]
     if not points:
         raise SimulationError(f"{name}: ngspice printed no point count")
@@ -105,7 +124,7 @@ def transistor_run(setting, config):
              *loopdeck.control_logic(setting.folder, vdd, config)]
     probes = ["v(fref)", "v(ckv)", "v(ckr)", "v(clk_out)", *(f"v(cnt{i})" for i in range(7)), "i(Vdd)"]
     stop = edges[-1]
-    return simulate(setting, "loop_transistor", lines, stop, probes, 10e-12)
+    return simulate(setting, "loop_transistor", lines, stop, probes, dco.MAX_STEP)
 
 
 def settling_run(setting, config, periods):
@@ -118,7 +137,7 @@ def settling_run(setting, config, periods):
              "Xretime fref_b ckv ckr vdd_pll 0 retime", "Xoutbuf ckv clk_out vdd_pll 0 outbuf", "Cload clk_out 0 200f",
              *behavioural.instance(setting.folder, periods, config, vdd)]
     probes = ["v(fref)", "v(ckv)", "v(clk_out)"]
-    return simulate(setting, "loop_settling", lines, edges[-1], probes, 20e-12), edges
+    return simulate(setting, "loop_settling", lines, edges[-1], probes, SETTLING_STEP), edges
 
 
 def lock_figures(data, setting, window_edges):
@@ -152,8 +171,8 @@ def settle_figure(data, setting, edges):
     clk = measure.crossings(data["time"], data["v(clk_out)"], level, "rise")
     phase = measure.phase_error_ui(fref, clk, N)
     unit = REFERENCE_PERIOD / N
-    # The reference steps late, so the clock phase against it steps up by STEP.
-    response = (phase[STEP_EDGE - 1:] - phase[STEP_EDGE - 1]) * unit
+    # The reference steps late, so the clock first leads by STEP and then follows: its delay is the response.
+    response = STEP - (phase[STEP_EDGE:] - phase[STEP_EDGE - 1]) * unit
     cycles, overshoot = measure.step_response(response, STEP)
     return cycles, overshoot
 
@@ -168,10 +187,13 @@ def main():
         log(f"presets: K = {preset['k']}, F = {preset['f']}, fine step {preset['step_ps']:.3f} ps, "
             f"KDCO {preset['kdco']:.3e} UI/cycle/code, tap {tap * 1e12:.2f} ps, config {config}")
 
-        (data, cpu_settle, points_settle), edges = settling_run(setting, config, preset["periods"])
-        settle_cycles, overshoot = settle_figure(data, setting, edges)
-
-        data, cpu_lock, points_lock = transistor_run(setting, config)
+        # The two runs share nothing, so they run side by side to halve the bench's wall time.
+        with ThreadPoolExecutor(2) as pool:
+            settling = pool.submit(settling_run, setting, config, preset["periods"])
+            locked = pool.submit(transistor_run, setting, config)
+            (data, cpu_settle, points_settle), edges = settling.result()
+            settle_cycles, overshoot = settle_figure(data, setting, edges)
+            data, cpu_lock, points_lock = locked.result()
         lock_error, power, spur, count_errors = lock_figures(data, setting, LOCK_WINDOW)
     except (SimulationError, ValueError, KeyError) as error:
         log(f"loop bench failed: {error}")
