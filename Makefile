@@ -26,7 +26,7 @@ loop: setup rtl
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 dco: setup
-	signoff sim $(CONFIG) dco --corner $(CORNER)
+	signoff sim $(CONFIG) dco --corner $(CORNER) --samples 0
 
 tdc: setup
 	signoff sim $(CONFIG) tdc --corner $(CORNER)

@@ -1,5 +1,7 @@
 * DCO, coarse and fine stages wired
 
+* The supply ports are vpwr and vgnd because ngspice can replace a node named like a parameter (vdd)
+* by its value when the node sits far along a long instance line, as on Xfine below.
 .subckt dco
 + run sel0 sel1 sel2 sel3
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
@@ -19,11 +21,11 @@
 + itp80 itp81 itp82 itp83 itp84 itp85 itp86 itp87 itp88 itp89 itp90 itp91 itp92 itp93 itp94 itp95
 + itp96 itp97 itp98 itp99 itp100 itp101 itp102 itp103 itp104 itp105 itp106 itp107 itp108 itp109 itp110 itp111
 + itp112 itp113 itp114 itp115 itp116 itp117 itp118 itp119 itp120 itp121 itp122 itp123 itp124 itp125 itp126 itp127
-+ ckv vdd vss
++ ckv vpwr vgnd
 Xcore
 + run sel0 sel1 sel2 sel3
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
-+ fine_out va vb ckv vdd vss dco_core
++ fine_out va vb ckv vpwr vgnd dco_core
 Xfine
 + va vb
 + dcv0 dcv1 dcv2 dcv3 dcv4 dcv5 dcv6 dcv7 dcv8 dcv9 dcv10 dcv11 dcv12 dcv13 dcv14 dcv15
@@ -42,5 +44,5 @@ Xfine
 + itp80 itp81 itp82 itp83 itp84 itp85 itp86 itp87 itp88 itp89 itp90 itp91 itp92 itp93 itp94 itp95
 + itp96 itp97 itp98 itp99 itp100 itp101 itp102 itp103 itp104 itp105 itp106 itp107 itp108 itp109 itp110 itp111
 + itp112 itp113 itp114 itp115 itp116 itp117 itp118 itp119 itp120 itp121 itp122 itp123 itp124 itp125 itp126 itp127
-+ fine_out vdd vss dco_fine
++ fine_out vpwr vgnd dco_fine
 .ends dco

@@ -28,6 +28,10 @@ STEP_EDGE = 3
 STEP = 1e-9
 SETTLING_STEP = 50e-12
 
+# A looser relative tolerance took a quarter of the Newton iterations out with the same edges. The ring
+# runs that pick the presets use it too, so that the preset period is the one the loop run sees.
+TOLERANCE = "reltol=3e-3"
+
 CLOCKGEN_PORTS = ["fref", "dith", "run", *bus("sel", 4)[::-1], *bus("en", 16)[::-1], *bus("dcv", 128)[::-1],
                   *bus("itp", 128)[::-1], *bus("n", 4)[::-1], *bus("q", 128)[::-1], *bus("cnt", 7)[::-1],
                   "div_out", "ckr", "fref_b", "ckv", "clk_out", "vdd_pll", "0"]
@@ -56,7 +60,7 @@ def presets(setting):
     """
     target = REFERENCE_PERIOD / N
     low, high = BAND_SEARCH_CODE, FINE_CODES - 1 - BAND_SEARCH_CODE
-    ends = [dco.ring_period(setting, k, low) for k in (0, 15)]
+    ends = [dco.ring_period(setting, k, low, options=TOLERANCE) for k in (0, 15)]
     if not ends[0] <= target < ends[1]:
         raise SimulationError(f"{target * 1e9:.4f} ns lies outside the coarse range at F = {low}: "
                               f"{ends[0] * 1e9:.4f} to {ends[1] * 1e9:.4f} ns")
@@ -65,7 +69,7 @@ def presets(setting):
 
     def period(code_k, code_f):
         if (code_k, code_f) not in periods:
-            periods[code_k, code_f] = dco.ring_period(setting, code_k, code_f)
+            periods[code_k, code_f] = dco.ring_period(setting, code_k, code_f, options=TOLERANCE)
         return periods[code_k, code_f]
 
     while k > 0 and period(k, low) > target:
@@ -99,9 +103,8 @@ def supplies_and_reset(vdd):
 def simulate(setting, name, lines, stop, probes, max_step):
     """Run a loop deck, write the probes with wrdata, and return the waveforms with CPU time and points."""
     data = setting.folder / f"{name}.dat"
-    # A looser relative tolerance took a quarter of the Newton iterations out with the same edges.
     # Source stepping alone finds the operating point in a fifth of the time that gmin stepping wastes first.
-    control = [".option reltol=3e-3 gminsteps=0", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+    control = [f".option {TOLERANCE} gminsteps=0", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                f"tran {max_step} {stop:.6e} 0 {max_step}", f"wrdata {data.name} {' '.join(probes)}",
                "print length(time)", "rusage totiter", ".endc", ".end"]
     started = time.time()
@@ -123,7 +126,8 @@ def transistor_run(setting, config):
              f"Xpll {' '.join(CLOCKGEN_PORTS)} clockgen", "Cload clk_out 0 200f",
              *loopdeck.control_logic(setting.folder, vdd, config)]
     probes = ["v(fref)", "v(ckv)", "v(ckr)", "v(clk_out)", *(f"v(cnt{i})" for i in range(7)), "i(Vdd)"]
-    stop = edges[-1]
+    # The last window edge plus one reference period must lie inside the run, crossing delay included.
+    stop = edges[-1] + 1e-9
     return simulate(setting, "loop_transistor", lines, stop, probes, dco.MAX_STEP)
 
 
@@ -137,7 +141,7 @@ def settling_run(setting, config, periods):
              "Xretime fref_b ckv ckr vdd_pll 0 retime", "Xoutbuf ckv clk_out vdd_pll 0 outbuf", "Cload clk_out 0 200f",
              *behavioural.instance(setting.folder, periods, config, vdd)]
     probes = ["v(fref)", "v(ckv)", "v(clk_out)"]
-    return simulate(setting, "loop_settling", lines, edges[-1], probes, SETTLING_STEP), edges
+    return simulate(setting, "loop_settling", lines, edges[-1] + 1e-9, probes, SETTLING_STEP), edges
 
 
 def lock_figures(data, setting, window_edges):
@@ -150,7 +154,7 @@ def lock_figures(data, setting, window_edges):
 
     start, stop = window[0], window[-1] + REFERENCE_PERIOD
     inside = (time_axis >= start) & (time_axis <= stop)
-    power = -np.trapezoid(data["i(vdd)"][inside], time_axis[inside]) / (stop - start) * setting.vdd
+    power = -np.trapezoid(data["i(Vdd)"][inside], time_axis[inside]) / (stop - start) * setting.vdd
     spur = measure.spur_dbc(time_axis[inside], data["v(clk_out)"][inside], 1 / REFERENCE_PERIOD, N / REFERENCE_PERIOD)
 
     ckv = measure.crossings(time_axis, data["v(ckv)"], level, "rise")

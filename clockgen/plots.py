@@ -1,0 +1,73 @@
+"""Datasheet plots from bench run folders: python3 -m clockgen.plots DCO_FOLDER LOOP_FOLDER OUT_FOLDER."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import measure, waves  # noqa: E402
+from .benches.loopdeck import REFERENCE_PERIOD  # noqa: E402
+
+N = 12
+
+
+def periods_table(path):
+    """{name: periods in ps} and the header line of a dco bench's dco_periods.txt."""
+    lines = Path(path).read_text().split("\n")
+    table = {}
+    for line in lines[1:]:
+        if line.strip():
+            name, *values = line.split()
+            table[name] = np.array([float(value) for value in values])
+    if not table:
+        raise ValueError(f"{path} holds no periods")
+    return lines[0].lstrip("# "), table
+
+
+def tuning(dco_folder, out):
+    title, table = periods_table(Path(dco_folder) / "dco_periods.txt")
+    figure, (coarse, fine) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for name in ("coarse_f0", "coarse_f128", "coarse_f255"):
+        coarse.plot(range(16), 1e6 / table[name], marker=".", label=f"F = {name.removeprefix('coarse_f')}")
+    coarse.set(xlabel="coarse code K", ylabel="frequency (MHz)")
+    coarse.legend()
+    fine_name = next(name for name in table if name.startswith("fine_k"))
+    fine.plot(range(256), table[fine_name], linewidth=1)
+    fine.set(xlabel=f"fine code F (K = {fine_name.removeprefix('fine_k')})", ylabel="period (ps)")
+    figure.suptitle(f"DCO tuning, open ring, schematic ({title.split(',')[0]})", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def lock(loop_folder, vdd, out):
+    data = waves.read_wrdata(Path(loop_folder) / "loop_transistor.dat")
+    fref = measure.crossings(data["time"], data["v(fref)"], vdd / 2, "rise")
+    clk = measure.crossings(data["time"], data["v(clk_out)"], vdd / 2, "rise")
+    fref = fref[(fref > clk[0]) & (fref < clk[-1])]
+    error = measure.phase_error_ui(fref, clk, N) * REFERENCE_PERIOD / N * 1e12
+    figure, axis = plt.subplots(figsize=(5, 3))
+    axis.plot(range(1, len(error) + 1), error - error.mean(), marker="o")
+    axis.set(xlabel="reference edge", ylabel="phase error at CLK_OUT (ps)",
+             title="Lock at typical, transistor run, N = 12")
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    out = Path(argv[2])
+    out.mkdir(parents=True, exist_ok=True)
+    tuning(argv[0], out / "dco_tuning_typ.png")
+    lock(argv[1], 1.2, out / "lock_typ.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,9 +1,13 @@
 # DCO bench runs past its CPU budget
 
-The dco bench must finish within 10 minutes of CPU at every corner, and sign-off stops it after 15 minutes. At typical it needs an estimated 40 minutes, so it does not finish under sign-off yet. The whole bench has not been run to the end at any corner.
+The dco bench must finish within 10 minutes of CPU at every corner, and sign-off stops it after 15 minutes. The first bench needed an estimated 40 minutes at typical. It measured one code at a time, each with pulses as long as half the period, so a fine code took about 2 ns of simulated time, and the open ring had about 1,870 transistors (1,536 of them in dco_fine).
 
-The cost is in the fine sweep. The open ring has about 1,870 transistors, 1,536 of them in dco_fine, and one accepted time point costs about 35 ms (3.4 Newton iterations of about 10 ms). Every fine code needs a rising and a falling launch, each pulse as long as half the period, so a code takes about 2 ns of simulated time and about 7 s at the 2 ns calibration code (measured on eight codes at typical). The 257 fine slots then take about 1,800 s, the three coarse sweeps with their pilots about 550 s (two of them measured 360 s at typical) and the two ring runs about 60 s. A 24-code piece of the fine sweep with 0.69 ns pulses measured 5.7 s a code.
+Here the cost of a run is close to the transistor count times the simulated time. The 20 ps step limit sets about 62 accepted points per ns whatever the tolerances, and each point takes about 3.9 Newton iterations of 8 us per transistor. With 984 transistors that is about 1.9 s of CPU per ns. A 30 ps limit moved every delay by about 5 ps and the fine steps by up to 0.2 ps, and a 40 ps limit with trtol = 1 cost more and was worse, so the limit stays at 20 ps (MAX_STEP in the bench). A looser reltol or vntol saved under 5 % of the iterations.
 
-Looser tolerances do not help. With a 20 ps step limit, trtol = 20 or reltol = 3e-3 took the same CPU time and gave the same steps to 0.02 ps. A 40 ps limit saved 22 % but moved the periods by 28 ps and made the steps ragged (0.69 to 2.26 ps where the 20 ps run gave 0.81 to 1.03 ps). A 100 ps limit with trtol = 1 gave a negative step.
+We changed both factors:
 
-Ways forward, none tried yet: fewer devices in dco_fine (each leg has ten transistors, two of them only to invert itp), a fine sweep split into decks that sign-off can run on separate cores, or fewer coarse and pilot slots.
+- dco_fine went from 1,536 to 650 transistors. The legs lost their local inverter and their clocked inverters (four devices a leg instead of ten), and the 128 dummy units became one device of 130 fingers.
+- The open ring now carries several edges at once. A code only has to hold while its edges cross the part of the ring that it acts on, so each slot is a falling and a rising launch a few hundred ps apart, and the next code is set while its first edge is still upstream (see "Open-ring launch pulses in the DCO bench").
+- The three coarse sweeps run in one transient after a single pilot run of four codes, and the fine sweep takes its delay estimates from the coarse run, so it needs no pilot of its own.
+
+The bench prints cpu_s. The figures it gave are in the DCO design note.
