@@ -79,10 +79,12 @@ def presets(setting):
     slope = (period(k, high) - period(k, low)) / (high - low)
     if slope <= 0:
         raise SimulationError(f"the ring period falls with the fine code at K = {k}")
-    code = int(np.clip(round(low + (target - period(k, low)) / slope), 0, FINE_CODES - 1))
-    code = int(np.clip(round(code + (target - period(k, code)) / slope), 0, FINE_CODES - 1))
-    anchor = period(k, low)
-    table = anchor + slope * (np.arange(FINE_CODES) - low)
+    first = int(np.clip(round(low + (target - period(k, low)) / slope), 0, FINE_CODES - 1))
+    code = int(np.clip(round(first + (target - period(k, first)) / slope), 0, FINE_CODES - 1))
+
+    # The behavioural table passes through the ring period measured next to the preset, because a
+    # frequency error at start takes the integral path some 60 cycles to remove.
+    table = period(k, first) + slope * (np.arange(FINE_CODES) - first)
     return {"k": k, "f": code, "kdco": N * slope / target, "periods": table, "step_ps": slope * 1e12,
             "rings": len(periods) + 2}
 
@@ -196,7 +198,11 @@ def main():
             settling = pool.submit(settling_run, setting, config, preset["periods"])
             locked = pool.submit(transistor_run, setting, config)
             (data, cpu_settle, points_settle), edges = settling.result()
-            settle_cycles, overshoot = settle_figure(data, setting, edges)
+            try:
+                settle_cycles, overshoot = settle_figure(data, setting, edges)
+            except ValueError as error:
+                log(f"settling run: no settling time, {error}")
+                settle_cycles = overshoot = float("nan")
             data, cpu_lock, points_lock = locked.result()
         lock_error, power, spur, count_errors = lock_figures(data, setting, LOCK_WINDOW)
     except (SimulationError, ValueError, KeyError) as error:
