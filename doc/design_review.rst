@@ -72,14 +72,16 @@ marked *not built* does not exist yet, and the part it needs is on the pending l
      - high
      - Two runs at every corner: a settling run with behavioural DCO and divider, and a short
        transistor run started in lock.
-     - Loop bench: both runs print their CPU seconds and accepted time points in the bench log.
+     - Loop bench: both runs print their CPU seconds and accepted time points in the bench log. The
+       transistor run took 1,400 s of CPU at typ for nine reference cycles.
    * - 9
      - The DCO bench, at three ring periods per code, and the model's re-measurement overran CI.
      - high
      - Single-edge open-ring delays, an edge pair per code, and ring periods only at the extreme
        codes. The full 4,096-code sweep is a make target.
-     - dco bench prints its CPU time, kept under 10 minutes a run. Unit test of the monotonicity
-       check on a table with one reversed step (tests/test_measure.py).
+     - dco bench prints its CPU time (cpu_s). It took 536 s at typ, 936 s at slow and 1,334 s at
+       fast (`make dco`, schematic), so the 10-minute budget is missed at slow and fast. Unit test of
+       the monotonicity check on a table with one reversed step (tests/test_measure.py).
    * - R1
      - A coarse code changed on the running ring can leave three edges circulating (mux A falls
        while the newly enabled gates are still low), so the ring runs near three times its

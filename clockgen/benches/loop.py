@@ -76,15 +76,23 @@ def presets(setting):
         k -= 1
     while k < 15 and period(k + 1, low) <= target:
         k += 1
-    slope = (period(k, high) - period(k, low)) / (high - low)
+    # The fine characteristic is curved, so two secant steps on ring periods find the preset code and the
+    # local fine step there. A frequency error at start takes the integral path some 60 cycles to remove.
+    last, code = low, int(np.clip(round(low + (target - period(k, low)) / ((period(k, high) - period(k, low))
+                                                                          / (high - low))), 0, FINE_CODES - 1))
+    for _ in range(2):
+        if code == last:
+            break
+        slope = (period(k, code) - period(k, last)) / (code - last)
+        if slope <= 0:
+            raise SimulationError(f"the ring period falls with the fine code at K = {k} between F = {last} and {code}")
+        last, code = code, int(np.clip(round(code + (target - period(k, code)) / slope), 0, FINE_CODES - 1))
+    slope = (period(k, code) - period(k, last)) / (code - last) if code != last else slope
     if slope <= 0:
-        raise SimulationError(f"the ring period falls with the fine code at K = {k}")
-    first = int(np.clip(round(low + (target - period(k, low)) / slope), 0, FINE_CODES - 1))
-    code = int(np.clip(round(first + (target - period(k, first)) / slope), 0, FINE_CODES - 1))
+        raise SimulationError(f"the ring period falls with the fine code at K = {k} near F = {code}")
 
-    # The behavioural table passes through the ring period measured next to the preset, because a
-    # frequency error at start takes the integral path some 60 cycles to remove.
-    table = period(k, first) + slope * (np.arange(FINE_CODES) - first)
+    # The behavioural table passes through the ring period at the preset with the local fine step.
+    table = period(k, code) + slope * (np.arange(FINE_CODES) - code)
     return {"k": k, "f": code, "kdco": N * slope / target, "periods": table, "step_ps": slope * 1e12,
             "rings": len(periods) + 2}
 
@@ -129,7 +137,7 @@ def transistor_run(setting, config):
              *loopdeck.control_logic(setting.folder, vdd, config)]
     probes = ["v(fref)", "v(ckv)", "v(ckr)", "v(clk_out)", *(f"v(cnt{i})" for i in range(7)), "i(Vdd)"]
     # The last window edge plus one reference period must lie inside the run, crossing delay included.
-    stop = edges[-1] + 1e-9
+    stop = edges[-1] + 1.5e-9
     return simulate(setting, "loop_transistor", lines, stop, probes, dco.MAX_STEP)
 
 
@@ -154,9 +162,11 @@ def lock_figures(data, setting, window_edges):
     window = fref[window_edges.start:window_edges.stop]
     lock_error = measure.lock_error_ps(window, clk, N, cycles=len(window))
 
+    # The spur record reaches a little past both ends, so that it spans eight whole reference cycles.
     start, stop = window[0], window[-1] + REFERENCE_PERIOD
-    inside = (time_axis >= start) & (time_axis <= stop)
-    power = -np.trapezoid(data["i(Vdd)"][inside], time_axis[inside]) / (stop - start) * setting.vdd
+    inside = (time_axis >= start - 0.2e-9) & (time_axis <= stop + 0.2e-9)
+    exact = (time_axis >= start) & (time_axis <= stop)
+    power = -np.trapezoid(data["i(Vdd)"][exact], time_axis[exact]) / (time_axis[exact][-1] - time_axis[exact][0]) * setting.vdd
     spur = measure.spur_dbc(time_axis[inside], data["v(clk_out)"][inside], 1 / REFERENCE_PERIOD, N / REFERENCE_PERIOD)
 
     ckv = measure.crossings(time_axis, data["v(ckv)"], level, "rise")

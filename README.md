@@ -37,7 +37,63 @@ corners. Its last line is the verdict, and only a last line of `SIGNOFF PASS` me
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI
 prints.
 
-RESULTS
+## Results
+
+Every figure below comes from the schematic netlists (hand-written transistor-level SPICE with junction
+areas and estimated wire loads, no layout yet). The specification's limits and the open rows are in
+signoff/clockgen.limits.toml and signoff/pending.
+
+| Figure | typ | slow | fast | Limit | From |
+|---|---|---|---|---|---|
+| Lock error at CLK_OUT, 8 cycles, N = 12 | LOCKTYP | LOCKSLOW | LOCKFAST | 100 ps or less | loop bench, transistor run (`make loop CORNER=...`), transistors |
+| Reference spur at CLK_OUT | SPURTYP | SPURSLOW | SPURFAST | -35 dBc or less | loop bench, transistor run, transistors |
+| Count errors of the divider against CKV | COUNTTYP | COUNTSLOW | COUNTFAST | 0 | loop bench, transistor run, transistors |
+| Analog supply power at 600 MHz | POWERTYP | | | 22 mW (the logic is not counted yet) | loop bench, transistor run, transistors |
+| Settling after a 1 ns reference step (10 % band) | SETTLETYP | SETTLESLOW | SETTLEFAST | | loop bench, settling run, behavioural DCO and divider |
+| DCO highest frequency, K = 0, F = 0 | 955.7 MHz | 666.9 MHz | 1334.4 MHz | 600 MHz or more | `make dco`, closed ring, schematic |
+| DCO lowest frequency, K = 15, F = 255 | 228.0 MHz | 162.7 MHz | 312.6 MHz | 400 MHz or less | `make dco`, closed ring, schematic |
+| Worst overlap of a coarse step by the fine range | 45.8 % | 39.9 % | 50.6 % | 10 % or more | `make dco`, open ring, schematic |
+| Smallest period step (fine and coarse) | -2.37 ps | -7.66 ps | -1.51 ps | 0 ps or more (missed) | `make dco`, open ring, schematic |
+| Coarse step | 185 to 211 ps | 264 to 292 ps | 140 to 150 ps | | `make dco`, open ring, schematic |
+| TDC span of 128 taps | 4.05 ns | 5.71 ns | 2.91 ns | 2.5 ns or more | `make tdc`, schematic |
+| TDC tap | 31.9 ps | 44.9 ps | 22.9 ps | | `make tdc`, schematic |
+| Divider, N = 8 and 12, counting right up to | 1.2 GHz | 0.8 GHz | 1.7 GHz | 1.2 times the DCO highest | `make decks` (benches/divider.sp), schematic |
+| CKV fall to CKR rise | 350 ps | 488 ps | 256 ps | | `make decks` (benches/retime.sp), schematic |
+| CLK_OUT rise and fall into 200 fF | 62 and 54 ps | 87 and 77 ps | 45 and 41 ps | | `make decks` (benches/outbuf.sp), schematic |
+
+The DCO rows dco_fmin, dco_fmax and dco_overlap are met at every corner. The fine sweep still finds
+negative steps, so dco_monotonic is missed (see doc/notes/dco-leg-steps-uneven.md).
+
+![DCO tuning at typical](doc/plots/dco_tuning_typ.png)
+
+The plots are written by `python3 -m clockgen.plots DCO_RUN LOOP_RUN doc/plots` from the run folders of
+the dco and loop benches at typical.
+
+## How the loop works
+
+The buffered reference FREF_B starts the 128-tap TDC line, and the retime flop turns the first falling
+CKV edge after it into CKR. CKR samples the line in the sense-amplifier bank and captures the divider's
+count, so the integer phase (count) and the fraction (taps between FREF_B and CKR) refer to the same CKV
+edge. The logic registers both on the falling edge of FREF_B, forms the phase error in CKV periods from
+the count change against N and the change of the TDC reading divided by TV, and runs the
+proportional-integral filter (Kp = 0.165, Ki = 2.5e-3, designed in z with the two-cycle latency) and a
+first-order sigma-delta modulator on the 8-bit fine code. The coarse code stays frozen, so tracking moves
+only the fine code. CKR follows FREF_B by between one clock-to-output delay of the retime flop and one
+CKV period more.
+
+The loop bench (clockgen/benches/loop.py) measures its own presets at each corner: the TDC tap from the
+tdc deck, the coarse code from closed-ring periods at F = 21 (where a band search lands), and the fine
+code and fine gain from ring periods at that coarse code. It then runs two simulations side by side:
+
+| Run | Blocks | Length | Figures |
+|---|---|---|---|
+| Settling run | behavioural DCO (a phase-continuous source on the corner's code-to-period table) and divider, TDC, retime and output buffer on transistors | 18 reference cycles, every reference edge 1 ns late from edge 3 on | settle_cycles |
+| Transistor run | every block on transistors, started at the preset codes | 9 reference cycles, lock window of edges 1 to 8 | lock_error_ps, spur_dbc, power_mw, count_errors |
+
+Each run prints its CPU seconds and accepted time points to the bench log. The logic runs inside ngspice
+through d_cosim with Icarus. Not built yet: band search, gain normalization in the logic, lock and
+loss-of-lock flags, standby and wake, the register block, the model, the logic's bench and flow, the drawn
+fine stage and the four faults. They are listed in signoff/pending with the rows that wait for them.
 
 ## Layout of the repository
 
