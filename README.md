@@ -43,13 +43,13 @@ Every figure below comes from the schematic netlists (hand-written transistor-le
 areas and estimated wire loads, no layout yet). The specification's limits and the open rows are in
 signoff/clockgen.limits.toml and signoff/pending.
 
-| Figure | typ | slow | fast | Limit | From |
+| Figure | typ | slow | fast | Specification limit or budget | From |
 |---|---|---|---|---|---|
-| Lock error at CLK_OUT, 8 cycles, N = 12 | LOCKTYP | LOCKSLOW | LOCKFAST | 100 ps or less | loop bench, transistor run (`make loop CORNER=...`), transistors |
-| Reference spur at CLK_OUT | SPURTYP | SPURSLOW | SPURFAST | -35 dBc or less | loop bench, transistor run, transistors |
-| Count errors of the divider against CKV | COUNTTYP | COUNTSLOW | COUNTFAST | 0 | loop bench, transistor run, transistors |
-| Analog supply power at 600 MHz | POWERTYP | | | 22 mW (the logic is not counted yet) | loop bench, transistor run, transistors |
-| Settling after a 1 ns reference step (10 % band) | SETTLETYP | SETTLESLOW | SETTLEFAST | | loop bench, settling run, behavioural DCO and divider |
+| Lock error at CLK_OUT, 8 cycles, N = 12 | 128.9 ps (missed) | 24.9 ps | not finished | 100 ps or less | loop bench, transistor run (`make loop CORNER=...`), transistors |
+| Reference spur at CLK_OUT | -58.9 dBc | -55.8 dBc | not finished | -35 dBc or less | loop bench, transistor run, transistors |
+| Count errors of the divider against CKV | 0 | 0 | not finished | | loop bench, transistor run, transistors |
+| Analog supply power at 600 MHz | 1.64 mW | | | 22 mW (the logic is not counted yet) | loop bench, transistor run, transistors |
+| Settling after a 1 ns reference step (10 % band) | not finished | not finished | not finished | | loop bench, settling run, behavioural DCO and divider |
 | DCO highest frequency, K = 0, F = 0 | 955.7 MHz | 666.9 MHz | 1334.4 MHz | 600 MHz or more | `make dco`, closed ring, schematic |
 | DCO lowest frequency, K = 15, F = 255 | 228.0 MHz | 162.7 MHz | 312.6 MHz | 400 MHz or less | `make dco`, closed ring, schematic |
 | Worst overlap of a coarse step by the fine range | 45.8 % | 39.9 % | 50.6 % | 10 % or more | `make dco`, open ring, schematic |
@@ -60,6 +60,12 @@ signoff/clockgen.limits.toml and signoff/pending.
 | Divider, N = 8 and 12, counting right up to | 1.2 GHz | 0.8 GHz | 1.7 GHz | 1.2 times the DCO highest | `make decks` (benches/divider.sp), schematic |
 | CKV fall to CKR rise | 350 ps | 488 ps | 256 ps | | `make decks` (benches/retime.sp), schematic |
 | CLK_OUT rise and fall into 200 fF | 62 and 54 ps | 87 and 77 ps | 45 and 41 ps | | `make decks` (benches/outbuf.sp), schematic |
+
+The loop figures come from the waveforms of the transistor runs of `signoff sim signoff/clockgen.toml loop`
+at typ and slow, measured with the bench's own lock_figures after the runs ended; the bench's fast run and
+the settling runs had not finished when these figures were taken. At typ the run starts about two fine
+codes away from the reference frequency and the loop pulls in within the window, so lock_typical is missed
+(see doc/notes/loop-preset-offset.md).
 
 The DCO rows dco_fmin, dco_fmax and dco_overlap are met at every corner. The fine sweep still finds
 negative steps, so dco_monotonic is missed (see doc/notes/dco-leg-steps-uneven.md).
