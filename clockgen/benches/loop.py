@@ -224,7 +224,9 @@ def main():
     print(f"settle_cycles = {settle_cycles:.2f}")
     print(f"settle_overshoot_pct = {overshoot * 100:.2f}")
     print(f"lock_error_ps = {lock_error:.2f}")
-    print(f"power_mw = {power:.3f}")
+    # power_mw must count every block, and the logic has no synthesized netlist yet, so only the analog
+    # part is printed, under its own name.
+    print(f"analog_power_mw = {power:.3f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"count_errors = {count_errors}")
     print(f"settling_cpu_s = {cpu_settle:.0f}")

@@ -48,7 +48,7 @@ signoff/clockgen.limits.toml and signoff/pending.
 | Lock error at CLK_OUT, 8 cycles, N = 12 | 128.9 ps (missed) | 24.9 ps | not finished | 100 ps or less | loop bench, transistor run (`make loop CORNER=...`), transistors |
 | Reference spur at CLK_OUT | -58.9 dBc | -55.8 dBc | not finished | -35 dBc or less | loop bench, transistor run, transistors |
 | Count errors of the divider against CKV | 0 | 0 | not finished | | loop bench, transistor run, transistors |
-| Analog supply power at 600 MHz | 1.64 mW | | | 22 mW (the logic is not counted yet) | loop bench, transistor run, transistors |
+| Analog supply power at 600 MHz (analog_power_mw) | 1.64 mW | | | 22 mW (the logic is not counted yet) | loop bench, transistor run, transistors |
 | Settling after a 1 ns reference step (10 % band) | not finished | not finished | not finished | | loop bench, settling run, behavioural DCO and divider |
 | DCO highest frequency, K = 0, F = 0 | 955.7 MHz | 666.9 MHz | 1334.4 MHz | 600 MHz or more | `make dco`, closed ring, schematic |
 | DCO lowest frequency, K = 15, F = 255 | 228.0 MHz | 162.7 MHz | 312.6 MHz | 400 MHz or less | `make dco`, closed ring, schematic |
