@@ -49,7 +49,7 @@ signoff/clockgen.limits.toml and signoff/pending.
 | Reference spur at CLK_OUT | -58.9 dBc | -55.8 dBc | not finished | -35 dBc or less | loop bench, transistor run, transistors |
 | Count errors of the divider against CKV | 0 | 0 | not finished | | loop bench, transistor run, transistors |
 | Analog supply power at 600 MHz (analog_power_mw) | 1.64 mW | | | 22 mW (the logic is not counted yet) | loop bench, transistor run, transistors |
-| Settling after a 1 ns reference step (10 % band) | not finished | 10.95 cycles, 2.3 % overshoot | not finished | | loop bench, settling run, behavioural DCO and divider |
+| Settling after a 1 ns reference step (10 % band) | not settled within 15 cycles | 10.95 cycles, 2.3 % overshoot | not finished | | loop bench, settling run, behavioural DCO and divider |
 | DCO highest frequency, K = 0, F = 0 | 955.7 MHz | 666.9 MHz | 1334.4 MHz | 600 MHz or more | `make dco`, closed ring, schematic |
 | DCO lowest frequency, K = 15, F = 255 | 228.0 MHz | 162.7 MHz | 312.6 MHz | 400 MHz or less | `make dco`, closed ring, schematic |
 | Worst overlap of a coarse step by the fine range | 45.8 % | 39.9 % | 50.6 % | 10 % or more | `make dco`, open ring, schematic |
@@ -63,7 +63,7 @@ signoff/clockgen.limits.toml and signoff/pending.
 
 The loop figures come from the waveforms of the transistor runs of `signoff sim signoff/clockgen.toml loop`
 at typ and slow, measured with the bench's own lock_figures after the runs ended. The bench finished at
-slow (settling run included); at typ and fast it had not finished when these figures were taken. At typ the run starts about two fine
+typ and slow (settling runs included); at fast it had not finished when these figures were taken. At typ the run starts about two fine
 codes away from the reference frequency and the loop pulls in within the window, so lock_typical is missed
 (see doc/notes/loop-preset-offset.md).
 
