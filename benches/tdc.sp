@@ -24,8 +24,8 @@ Rdith dith_source dith_in 1k
 Xdith1 dith_in dith_n vdd_bench 0 bench_inv
 Xdith2 dith_n dith vdd_bench 0 bench_inv
 
-* CKR through a clock buffer sized for the flop bank
-Vckr ckr_source 0 pwl(0 0 1.6n 0 1.65n {vdd} 5n {vdd} 5.05n 0)
+* CKR through a clock buffer sized for the flop bank, high to the end as the logic reads Q
+Vckr ckr_source 0 pwl(0 0 1.6n 0 1.65n {vdd})
 Rckr ckr_source ckr_in 1k
 Xckr1 ckr_in ckr1 vdd_bench 0 bench_inv wn=0.3 wp=0.6
 Xckr2 ckr1 ckr2 vdd_bench 0 bench_inv wn=0.8 wp=1.6
@@ -188,56 +188,154 @@ Cq127 q127 0 3f
 .meas tran dither_ps param='(t_receive1-t_receive0)*1e12'
 
 * Flop bank reading against the line
-* offset_taps is how far the flops sample behind the CKR crossing, and transitions is 1 for a bubble-free reading.
+* Each Q is read against half the supply, as the logic reads it. offset_taps is how far the flops sample
+* behind the CKR crossing, and transitions is 1 for a bubble-free reading.
 .meas tran t_sample trig v(xdut.t0) val={vdd/2} fall=1 targ v(ckr) val={vdd/2} rise=1
 .meas tran ones_expected param='t_sample/(t_span/127)+0.5'
-.meas tran ones_count find par('(v(q0)+v(q1)+v(q2)+v(q3)+v(q4)+v(q5)+v(q6)+v(q7)+v(q8)+v(q9)+v(q10)+v(q11)+v(q12)+v(q13)+v(q14)
-+ +v(q15)+v(q16)+v(q17)+v(q18)+v(q19)+v(q20)+v(q21)+v(q22)+v(q23)+v(q24)+v(q25)+v(q26)+v(q27)+v(q28)
-+ +v(q29)+v(q30)+v(q31)+v(q32)+v(q33)+v(q34)+v(q35)+v(q36)+v(q37)+v(q38)+v(q39)+v(q40)+v(q41)+v(q42)
-+ +v(q43)+v(q44)+v(q45)+v(q46)+v(q47)+v(q48)+v(q49)+v(q50)+v(q51)+v(q52)+v(q53)+v(q54)+v(q55)+v(q56)
-+ +v(q57)+v(q58)+v(q59)+v(q60)+v(q61)+v(q62)+v(q63)+v(q64)+v(q65)+v(q66)+v(q67)+v(q68)+v(q69)+v(q70)
-+ +v(q71)+v(q72)+v(q73)+v(q74)+v(q75)+v(q76)+v(q77)+v(q78)+v(q79)+v(q80)+v(q81)+v(q82)+v(q83)+v(q84)
-+ +v(q85)+v(q86)+v(q87)+v(q88)+v(q89)+v(q90)+v(q91)+v(q92)+v(q93)+v(q94)+v(q95)+v(q96)+v(q97)+v(q98)
-+ +v(q99)+v(q100)+v(q101)+v(q102)+v(q103)+v(q104)+v(q105)+v(q106)+v(q107)+v(q108)+v(q109)+v(q110)
-+ +v(q111)+v(q112)+v(q113)+v(q114)+v(q115)+v(q116)+v(q117)+v(q118)+v(q119)+v(q120)+v(q121)+v(q122)
-+ +v(q123)+v(q124)+v(q125)+v(q126)+v(q127))/v(vdd_tdc)') at=3n
+.meas tran ones_count find par('(v(q0)>0.5*v(vdd_tdc))+(v(q1)>0.5*v(vdd_tdc))+(v(q2)>0.5*v(vdd_tdc))+
++ (v(q3)>0.5*v(vdd_tdc))+(v(q4)>0.5*v(vdd_tdc))+(v(q5)>0.5*v(vdd_tdc))+(v(q6)>0.5*v(vdd_tdc))+
++ (v(q7)>0.5*v(vdd_tdc))+(v(q8)>0.5*v(vdd_tdc))+(v(q9)>0.5*v(vdd_tdc))+(v(q10)>0.5*v(vdd_tdc))+
++ (v(q11)>0.5*v(vdd_tdc))+(v(q12)>0.5*v(vdd_tdc))+(v(q13)>0.5*v(vdd_tdc))+(v(q14)>0.5*v(vdd_tdc))+
++ (v(q15)>0.5*v(vdd_tdc))+(v(q16)>0.5*v(vdd_tdc))+(v(q17)>0.5*v(vdd_tdc))+(v(q18)>0.5*v(vdd_tdc))+
++ (v(q19)>0.5*v(vdd_tdc))+(v(q20)>0.5*v(vdd_tdc))+(v(q21)>0.5*v(vdd_tdc))+(v(q22)>0.5*v(vdd_tdc))+
++ (v(q23)>0.5*v(vdd_tdc))+(v(q24)>0.5*v(vdd_tdc))+(v(q25)>0.5*v(vdd_tdc))+(v(q26)>0.5*v(vdd_tdc))+
++ (v(q27)>0.5*v(vdd_tdc))+(v(q28)>0.5*v(vdd_tdc))+(v(q29)>0.5*v(vdd_tdc))+(v(q30)>0.5*v(vdd_tdc))+
++ (v(q31)>0.5*v(vdd_tdc))+(v(q32)>0.5*v(vdd_tdc))+(v(q33)>0.5*v(vdd_tdc))+(v(q34)>0.5*v(vdd_tdc))+
++ (v(q35)>0.5*v(vdd_tdc))+(v(q36)>0.5*v(vdd_tdc))+(v(q37)>0.5*v(vdd_tdc))+(v(q38)>0.5*v(vdd_tdc))+
++ (v(q39)>0.5*v(vdd_tdc))+(v(q40)>0.5*v(vdd_tdc))+(v(q41)>0.5*v(vdd_tdc))+(v(q42)>0.5*v(vdd_tdc))+
++ (v(q43)>0.5*v(vdd_tdc))+(v(q44)>0.5*v(vdd_tdc))+(v(q45)>0.5*v(vdd_tdc))+(v(q46)>0.5*v(vdd_tdc))+
++ (v(q47)>0.5*v(vdd_tdc))+(v(q48)>0.5*v(vdd_tdc))+(v(q49)>0.5*v(vdd_tdc))+(v(q50)>0.5*v(vdd_tdc))+
++ (v(q51)>0.5*v(vdd_tdc))+(v(q52)>0.5*v(vdd_tdc))+(v(q53)>0.5*v(vdd_tdc))+(v(q54)>0.5*v(vdd_tdc))+
++ (v(q55)>0.5*v(vdd_tdc))+(v(q56)>0.5*v(vdd_tdc))+(v(q57)>0.5*v(vdd_tdc))+(v(q58)>0.5*v(vdd_tdc))+
++ (v(q59)>0.5*v(vdd_tdc))+(v(q60)>0.5*v(vdd_tdc))+(v(q61)>0.5*v(vdd_tdc))+(v(q62)>0.5*v(vdd_tdc))+
++ (v(q63)>0.5*v(vdd_tdc))+(v(q64)>0.5*v(vdd_tdc))+(v(q65)>0.5*v(vdd_tdc))+(v(q66)>0.5*v(vdd_tdc))+
++ (v(q67)>0.5*v(vdd_tdc))+(v(q68)>0.5*v(vdd_tdc))+(v(q69)>0.5*v(vdd_tdc))+(v(q70)>0.5*v(vdd_tdc))+
++ (v(q71)>0.5*v(vdd_tdc))+(v(q72)>0.5*v(vdd_tdc))+(v(q73)>0.5*v(vdd_tdc))+(v(q74)>0.5*v(vdd_tdc))+
++ (v(q75)>0.5*v(vdd_tdc))+(v(q76)>0.5*v(vdd_tdc))+(v(q77)>0.5*v(vdd_tdc))+(v(q78)>0.5*v(vdd_tdc))+
++ (v(q79)>0.5*v(vdd_tdc))+(v(q80)>0.5*v(vdd_tdc))+(v(q81)>0.5*v(vdd_tdc))+(v(q82)>0.5*v(vdd_tdc))+
++ (v(q83)>0.5*v(vdd_tdc))+(v(q84)>0.5*v(vdd_tdc))+(v(q85)>0.5*v(vdd_tdc))+(v(q86)>0.5*v(vdd_tdc))+
++ (v(q87)>0.5*v(vdd_tdc))+(v(q88)>0.5*v(vdd_tdc))+(v(q89)>0.5*v(vdd_tdc))+(v(q90)>0.5*v(vdd_tdc))+
++ (v(q91)>0.5*v(vdd_tdc))+(v(q92)>0.5*v(vdd_tdc))+(v(q93)>0.5*v(vdd_tdc))+(v(q94)>0.5*v(vdd_tdc))+
++ (v(q95)>0.5*v(vdd_tdc))+(v(q96)>0.5*v(vdd_tdc))+(v(q97)>0.5*v(vdd_tdc))+(v(q98)>0.5*v(vdd_tdc))+
++ (v(q99)>0.5*v(vdd_tdc))+(v(q100)>0.5*v(vdd_tdc))+(v(q101)>0.5*v(vdd_tdc))+(v(q102)>0.5*v(vdd_tdc))+
++ (v(q103)>0.5*v(vdd_tdc))+(v(q104)>0.5*v(vdd_tdc))+(v(q105)>0.5*v(vdd_tdc))+(v(q106)>0.5*v(vdd_tdc))+
++ (v(q107)>0.5*v(vdd_tdc))+(v(q108)>0.5*v(vdd_tdc))+(v(q109)>0.5*v(vdd_tdc))+(v(q110)>0.5*v(vdd_tdc))+
++ (v(q111)>0.5*v(vdd_tdc))+(v(q112)>0.5*v(vdd_tdc))+(v(q113)>0.5*v(vdd_tdc))+(v(q114)>0.5*v(vdd_tdc))+
++ (v(q115)>0.5*v(vdd_tdc))+(v(q116)>0.5*v(vdd_tdc))+(v(q117)>0.5*v(vdd_tdc))+(v(q118)>0.5*v(vdd_tdc))+
++ (v(q119)>0.5*v(vdd_tdc))+(v(q120)>0.5*v(vdd_tdc))+(v(q121)>0.5*v(vdd_tdc))+(v(q122)>0.5*v(vdd_tdc))+
++ (v(q123)>0.5*v(vdd_tdc))+(v(q124)>0.5*v(vdd_tdc))+(v(q125)>0.5*v(vdd_tdc))+(v(q126)>0.5*v(vdd_tdc))+
++ (v(q127)>0.5*v(vdd_tdc))') at=3n
 .meas tran offset_taps param='ones_count-ones_expected'
-.meas tran transitions find par('(abs(v(q0)-v(q1))+abs(v(q1)-v(q2))+abs(v(q2)-v(q3))+abs(v(q3)-v(q4))+abs(v(q4)-v(q5))
-+ +abs(v(q5)-v(q6))+abs(v(q6)-v(q7))+abs(v(q7)-v(q8))+abs(v(q8)-v(q9))+abs(v(q9)-v(q10))
-+ +abs(v(q10)-v(q11))+abs(v(q11)-v(q12))+abs(v(q12)-v(q13))+abs(v(q13)-v(q14))+abs(v(q14)-v(q15))
-+ +abs(v(q15)-v(q16))+abs(v(q16)-v(q17))+abs(v(q17)-v(q18))+abs(v(q18)-v(q19))+abs(v(q19)-v(q20))
-+ +abs(v(q20)-v(q21))+abs(v(q21)-v(q22))+abs(v(q22)-v(q23))+abs(v(q23)-v(q24))+abs(v(q24)-v(q25))
-+ +abs(v(q25)-v(q26))+abs(v(q26)-v(q27))+abs(v(q27)-v(q28))+abs(v(q28)-v(q29))+abs(v(q29)-v(q30))
-+ +abs(v(q30)-v(q31))+abs(v(q31)-v(q32))+abs(v(q32)-v(q33))+abs(v(q33)-v(q34))+abs(v(q34)-v(q35))
-+ +abs(v(q35)-v(q36))+abs(v(q36)-v(q37))+abs(v(q37)-v(q38))+abs(v(q38)-v(q39))+abs(v(q39)-v(q40))
-+ +abs(v(q40)-v(q41))+abs(v(q41)-v(q42))+abs(v(q42)-v(q43))+abs(v(q43)-v(q44))+abs(v(q44)-v(q45))
-+ +abs(v(q45)-v(q46))+abs(v(q46)-v(q47))+abs(v(q47)-v(q48))+abs(v(q48)-v(q49))+abs(v(q49)-v(q50))
-+ +abs(v(q50)-v(q51))+abs(v(q51)-v(q52))+abs(v(q52)-v(q53))+abs(v(q53)-v(q54))+abs(v(q54)-v(q55))
-+ +abs(v(q55)-v(q56))+abs(v(q56)-v(q57))+abs(v(q57)-v(q58))+abs(v(q58)-v(q59))+abs(v(q59)-v(q60))
-+ +abs(v(q60)-v(q61))+abs(v(q61)-v(q62))+abs(v(q62)-v(q63))+abs(v(q63)-v(q64))+abs(v(q64)-v(q65))
-+ +abs(v(q65)-v(q66))+abs(v(q66)-v(q67))+abs(v(q67)-v(q68))+abs(v(q68)-v(q69))+abs(v(q69)-v(q70))
-+ +abs(v(q70)-v(q71))+abs(v(q71)-v(q72))+abs(v(q72)-v(q73))+abs(v(q73)-v(q74))+abs(v(q74)-v(q75))
-+ +abs(v(q75)-v(q76))+abs(v(q76)-v(q77))+abs(v(q77)-v(q78))+abs(v(q78)-v(q79))+abs(v(q79)-v(q80))
-+ +abs(v(q80)-v(q81))+abs(v(q81)-v(q82))+abs(v(q82)-v(q83))+abs(v(q83)-v(q84))+abs(v(q84)-v(q85))
-+ +abs(v(q85)-v(q86))+abs(v(q86)-v(q87))+abs(v(q87)-v(q88))+abs(v(q88)-v(q89))+abs(v(q89)-v(q90))
-+ +abs(v(q90)-v(q91))+abs(v(q91)-v(q92))+abs(v(q92)-v(q93))+abs(v(q93)-v(q94))+abs(v(q94)-v(q95))
-+ +abs(v(q95)-v(q96))+abs(v(q96)-v(q97))+abs(v(q97)-v(q98))+abs(v(q98)-v(q99))+abs(v(q99)-v(q100))
-+ +abs(v(q100)-v(q101))+abs(v(q101)-v(q102))+abs(v(q102)-v(q103))+abs(v(q103)-v(q104))
-+ +abs(v(q104)-v(q105))+abs(v(q105)-v(q106))+abs(v(q106)-v(q107))+abs(v(q107)-v(q108))
-+ +abs(v(q108)-v(q109))+abs(v(q109)-v(q110))+abs(v(q110)-v(q111))+abs(v(q111)-v(q112))
-+ +abs(v(q112)-v(q113))+abs(v(q113)-v(q114))+abs(v(q114)-v(q115))+abs(v(q115)-v(q116))
-+ +abs(v(q116)-v(q117))+abs(v(q117)-v(q118))+abs(v(q118)-v(q119))+abs(v(q119)-v(q120))
-+ +abs(v(q120)-v(q121))+abs(v(q121)-v(q122))+abs(v(q122)-v(q123))+abs(v(q123)-v(q124))
-+ +abs(v(q124)-v(q125))+abs(v(q125)-v(q126))+abs(v(q126)-v(q127)))/v(vdd_tdc)') at=3n
-* Q must hold after CKR falls, while the falling edge runs down the line
-.meas tran ones_held find par('(v(q0)+v(q1)+v(q2)+v(q3)+v(q4)+v(q5)+v(q6)+v(q7)+v(q8)+v(q9)+v(q10)+v(q11)+v(q12)+v(q13)+v(q14)
-+ +v(q15)+v(q16)+v(q17)+v(q18)+v(q19)+v(q20)+v(q21)+v(q22)+v(q23)+v(q24)+v(q25)+v(q26)+v(q27)+v(q28)
-+ +v(q29)+v(q30)+v(q31)+v(q32)+v(q33)+v(q34)+v(q35)+v(q36)+v(q37)+v(q38)+v(q39)+v(q40)+v(q41)+v(q42)
-+ +v(q43)+v(q44)+v(q45)+v(q46)+v(q47)+v(q48)+v(q49)+v(q50)+v(q51)+v(q52)+v(q53)+v(q54)+v(q55)+v(q56)
-+ +v(q57)+v(q58)+v(q59)+v(q60)+v(q61)+v(q62)+v(q63)+v(q64)+v(q65)+v(q66)+v(q67)+v(q68)+v(q69)+v(q70)
-+ +v(q71)+v(q72)+v(q73)+v(q74)+v(q75)+v(q76)+v(q77)+v(q78)+v(q79)+v(q80)+v(q81)+v(q82)+v(q83)+v(q84)
-+ +v(q85)+v(q86)+v(q87)+v(q88)+v(q89)+v(q90)+v(q91)+v(q92)+v(q93)+v(q94)+v(q95)+v(q96)+v(q97)+v(q98)
-+ +v(q99)+v(q100)+v(q101)+v(q102)+v(q103)+v(q104)+v(q105)+v(q106)+v(q107)+v(q108)+v(q109)+v(q110)
-+ +v(q111)+v(q112)+v(q113)+v(q114)+v(q115)+v(q116)+v(q117)+v(q118)+v(q119)+v(q120)+v(q121)+v(q122)
-+ +v(q123)+v(q124)+v(q125)+v(q126)+v(q127))/v(vdd_tdc)') at=8.5n
+.meas tran transitions find par('abs((v(q0)>0.5*v(vdd_tdc))-(v(q1)>0.5*v(vdd_tdc)))+
++ abs((v(q1)>0.5*v(vdd_tdc))-(v(q2)>0.5*v(vdd_tdc)))+abs((v(q2)>0.5*v(vdd_tdc))-(v(q3)>0.5*v(vdd_tdc)))+
++ abs((v(q3)>0.5*v(vdd_tdc))-(v(q4)>0.5*v(vdd_tdc)))+abs((v(q4)>0.5*v(vdd_tdc))-(v(q5)>0.5*v(vdd_tdc)))+
++ abs((v(q5)>0.5*v(vdd_tdc))-(v(q6)>0.5*v(vdd_tdc)))+abs((v(q6)>0.5*v(vdd_tdc))-(v(q7)>0.5*v(vdd_tdc)))+
++ abs((v(q7)>0.5*v(vdd_tdc))-(v(q8)>0.5*v(vdd_tdc)))+abs((v(q8)>0.5*v(vdd_tdc))-(v(q9)>0.5*v(vdd_tdc)))+
++ abs((v(q9)>0.5*v(vdd_tdc))-(v(q10)>0.5*v(vdd_tdc)))+abs((v(q10)>0.5*v(vdd_tdc))-(v(q11)>0.5*v(vdd_tdc)))+
++ abs((v(q11)>0.5*v(vdd_tdc))-(v(q12)>0.5*v(vdd_tdc)))+abs((v(q12)>0.5*v(vdd_tdc))-(v(q13)>0.5*v(vdd_tdc)))+
++ abs((v(q13)>0.5*v(vdd_tdc))-(v(q14)>0.5*v(vdd_tdc)))+abs((v(q14)>0.5*v(vdd_tdc))-(v(q15)>0.5*v(vdd_tdc)))+
++ abs((v(q15)>0.5*v(vdd_tdc))-(v(q16)>0.5*v(vdd_tdc)))+abs((v(q16)>0.5*v(vdd_tdc))-(v(q17)>0.5*v(vdd_tdc)))+
++ abs((v(q17)>0.5*v(vdd_tdc))-(v(q18)>0.5*v(vdd_tdc)))+abs((v(q18)>0.5*v(vdd_tdc))-(v(q19)>0.5*v(vdd_tdc)))+
++ abs((v(q19)>0.5*v(vdd_tdc))-(v(q20)>0.5*v(vdd_tdc)))+abs((v(q20)>0.5*v(vdd_tdc))-(v(q21)>0.5*v(vdd_tdc)))+
++ abs((v(q21)>0.5*v(vdd_tdc))-(v(q22)>0.5*v(vdd_tdc)))+abs((v(q22)>0.5*v(vdd_tdc))-(v(q23)>0.5*v(vdd_tdc)))+
++ abs((v(q23)>0.5*v(vdd_tdc))-(v(q24)>0.5*v(vdd_tdc)))+abs((v(q24)>0.5*v(vdd_tdc))-(v(q25)>0.5*v(vdd_tdc)))+
++ abs((v(q25)>0.5*v(vdd_tdc))-(v(q26)>0.5*v(vdd_tdc)))+abs((v(q26)>0.5*v(vdd_tdc))-(v(q27)>0.5*v(vdd_tdc)))+
++ abs((v(q27)>0.5*v(vdd_tdc))-(v(q28)>0.5*v(vdd_tdc)))+abs((v(q28)>0.5*v(vdd_tdc))-(v(q29)>0.5*v(vdd_tdc)))+
++ abs((v(q29)>0.5*v(vdd_tdc))-(v(q30)>0.5*v(vdd_tdc)))+abs((v(q30)>0.5*v(vdd_tdc))-(v(q31)>0.5*v(vdd_tdc)))+
++ abs((v(q31)>0.5*v(vdd_tdc))-(v(q32)>0.5*v(vdd_tdc)))+abs((v(q32)>0.5*v(vdd_tdc))-(v(q33)>0.5*v(vdd_tdc)))+
++ abs((v(q33)>0.5*v(vdd_tdc))-(v(q34)>0.5*v(vdd_tdc)))+abs((v(q34)>0.5*v(vdd_tdc))-(v(q35)>0.5*v(vdd_tdc)))+
++ abs((v(q35)>0.5*v(vdd_tdc))-(v(q36)>0.5*v(vdd_tdc)))+abs((v(q36)>0.5*v(vdd_tdc))-(v(q37)>0.5*v(vdd_tdc)))+
++ abs((v(q37)>0.5*v(vdd_tdc))-(v(q38)>0.5*v(vdd_tdc)))+abs((v(q38)>0.5*v(vdd_tdc))-(v(q39)>0.5*v(vdd_tdc)))+
++ abs((v(q39)>0.5*v(vdd_tdc))-(v(q40)>0.5*v(vdd_tdc)))+abs((v(q40)>0.5*v(vdd_tdc))-(v(q41)>0.5*v(vdd_tdc)))+
++ abs((v(q41)>0.5*v(vdd_tdc))-(v(q42)>0.5*v(vdd_tdc)))+abs((v(q42)>0.5*v(vdd_tdc))-(v(q43)>0.5*v(vdd_tdc)))+
++ abs((v(q43)>0.5*v(vdd_tdc))-(v(q44)>0.5*v(vdd_tdc)))+abs((v(q44)>0.5*v(vdd_tdc))-(v(q45)>0.5*v(vdd_tdc)))+
++ abs((v(q45)>0.5*v(vdd_tdc))-(v(q46)>0.5*v(vdd_tdc)))+abs((v(q46)>0.5*v(vdd_tdc))-(v(q47)>0.5*v(vdd_tdc)))+
++ abs((v(q47)>0.5*v(vdd_tdc))-(v(q48)>0.5*v(vdd_tdc)))+abs((v(q48)>0.5*v(vdd_tdc))-(v(q49)>0.5*v(vdd_tdc)))+
++ abs((v(q49)>0.5*v(vdd_tdc))-(v(q50)>0.5*v(vdd_tdc)))+abs((v(q50)>0.5*v(vdd_tdc))-(v(q51)>0.5*v(vdd_tdc)))+
++ abs((v(q51)>0.5*v(vdd_tdc))-(v(q52)>0.5*v(vdd_tdc)))+abs((v(q52)>0.5*v(vdd_tdc))-(v(q53)>0.5*v(vdd_tdc)))+
++ abs((v(q53)>0.5*v(vdd_tdc))-(v(q54)>0.5*v(vdd_tdc)))+abs((v(q54)>0.5*v(vdd_tdc))-(v(q55)>0.5*v(vdd_tdc)))+
++ abs((v(q55)>0.5*v(vdd_tdc))-(v(q56)>0.5*v(vdd_tdc)))+abs((v(q56)>0.5*v(vdd_tdc))-(v(q57)>0.5*v(vdd_tdc)))+
++ abs((v(q57)>0.5*v(vdd_tdc))-(v(q58)>0.5*v(vdd_tdc)))+abs((v(q58)>0.5*v(vdd_tdc))-(v(q59)>0.5*v(vdd_tdc)))+
++ abs((v(q59)>0.5*v(vdd_tdc))-(v(q60)>0.5*v(vdd_tdc)))+abs((v(q60)>0.5*v(vdd_tdc))-(v(q61)>0.5*v(vdd_tdc)))+
++ abs((v(q61)>0.5*v(vdd_tdc))-(v(q62)>0.5*v(vdd_tdc)))+abs((v(q62)>0.5*v(vdd_tdc))-(v(q63)>0.5*v(vdd_tdc)))+
++ abs((v(q63)>0.5*v(vdd_tdc))-(v(q64)>0.5*v(vdd_tdc)))+abs((v(q64)>0.5*v(vdd_tdc))-(v(q65)>0.5*v(vdd_tdc)))+
++ abs((v(q65)>0.5*v(vdd_tdc))-(v(q66)>0.5*v(vdd_tdc)))+abs((v(q66)>0.5*v(vdd_tdc))-(v(q67)>0.5*v(vdd_tdc)))+
++ abs((v(q67)>0.5*v(vdd_tdc))-(v(q68)>0.5*v(vdd_tdc)))+abs((v(q68)>0.5*v(vdd_tdc))-(v(q69)>0.5*v(vdd_tdc)))+
++ abs((v(q69)>0.5*v(vdd_tdc))-(v(q70)>0.5*v(vdd_tdc)))+abs((v(q70)>0.5*v(vdd_tdc))-(v(q71)>0.5*v(vdd_tdc)))+
++ abs((v(q71)>0.5*v(vdd_tdc))-(v(q72)>0.5*v(vdd_tdc)))+abs((v(q72)>0.5*v(vdd_tdc))-(v(q73)>0.5*v(vdd_tdc)))+
++ abs((v(q73)>0.5*v(vdd_tdc))-(v(q74)>0.5*v(vdd_tdc)))+abs((v(q74)>0.5*v(vdd_tdc))-(v(q75)>0.5*v(vdd_tdc)))+
++ abs((v(q75)>0.5*v(vdd_tdc))-(v(q76)>0.5*v(vdd_tdc)))+abs((v(q76)>0.5*v(vdd_tdc))-(v(q77)>0.5*v(vdd_tdc)))+
++ abs((v(q77)>0.5*v(vdd_tdc))-(v(q78)>0.5*v(vdd_tdc)))+abs((v(q78)>0.5*v(vdd_tdc))-(v(q79)>0.5*v(vdd_tdc)))+
++ abs((v(q79)>0.5*v(vdd_tdc))-(v(q80)>0.5*v(vdd_tdc)))+abs((v(q80)>0.5*v(vdd_tdc))-(v(q81)>0.5*v(vdd_tdc)))+
++ abs((v(q81)>0.5*v(vdd_tdc))-(v(q82)>0.5*v(vdd_tdc)))+abs((v(q82)>0.5*v(vdd_tdc))-(v(q83)>0.5*v(vdd_tdc)))+
++ abs((v(q83)>0.5*v(vdd_tdc))-(v(q84)>0.5*v(vdd_tdc)))+abs((v(q84)>0.5*v(vdd_tdc))-(v(q85)>0.5*v(vdd_tdc)))+
++ abs((v(q85)>0.5*v(vdd_tdc))-(v(q86)>0.5*v(vdd_tdc)))+abs((v(q86)>0.5*v(vdd_tdc))-(v(q87)>0.5*v(vdd_tdc)))+
++ abs((v(q87)>0.5*v(vdd_tdc))-(v(q88)>0.5*v(vdd_tdc)))+abs((v(q88)>0.5*v(vdd_tdc))-(v(q89)>0.5*v(vdd_tdc)))+
++ abs((v(q89)>0.5*v(vdd_tdc))-(v(q90)>0.5*v(vdd_tdc)))+abs((v(q90)>0.5*v(vdd_tdc))-(v(q91)>0.5*v(vdd_tdc)))+
++ abs((v(q91)>0.5*v(vdd_tdc))-(v(q92)>0.5*v(vdd_tdc)))+abs((v(q92)>0.5*v(vdd_tdc))-(v(q93)>0.5*v(vdd_tdc)))+
++ abs((v(q93)>0.5*v(vdd_tdc))-(v(q94)>0.5*v(vdd_tdc)))+abs((v(q94)>0.5*v(vdd_tdc))-(v(q95)>0.5*v(vdd_tdc)))+
++ abs((v(q95)>0.5*v(vdd_tdc))-(v(q96)>0.5*v(vdd_tdc)))+abs((v(q96)>0.5*v(vdd_tdc))-(v(q97)>0.5*v(vdd_tdc)))+
++ abs((v(q97)>0.5*v(vdd_tdc))-(v(q98)>0.5*v(vdd_tdc)))+abs((v(q98)>0.5*v(vdd_tdc))-(v(q99)>0.5*v(vdd_tdc)))+
++ abs((v(q99)>0.5*v(vdd_tdc))-(v(q100)>0.5*v(vdd_tdc)))+
++ abs((v(q100)>0.5*v(vdd_tdc))-(v(q101)>0.5*v(vdd_tdc)))+
++ abs((v(q101)>0.5*v(vdd_tdc))-(v(q102)>0.5*v(vdd_tdc)))+
++ abs((v(q102)>0.5*v(vdd_tdc))-(v(q103)>0.5*v(vdd_tdc)))+
++ abs((v(q103)>0.5*v(vdd_tdc))-(v(q104)>0.5*v(vdd_tdc)))+
++ abs((v(q104)>0.5*v(vdd_tdc))-(v(q105)>0.5*v(vdd_tdc)))+
++ abs((v(q105)>0.5*v(vdd_tdc))-(v(q106)>0.5*v(vdd_tdc)))+
++ abs((v(q106)>0.5*v(vdd_tdc))-(v(q107)>0.5*v(vdd_tdc)))+
++ abs((v(q107)>0.5*v(vdd_tdc))-(v(q108)>0.5*v(vdd_tdc)))+
++ abs((v(q108)>0.5*v(vdd_tdc))-(v(q109)>0.5*v(vdd_tdc)))+
++ abs((v(q109)>0.5*v(vdd_tdc))-(v(q110)>0.5*v(vdd_tdc)))+
++ abs((v(q110)>0.5*v(vdd_tdc))-(v(q111)>0.5*v(vdd_tdc)))+
++ abs((v(q111)>0.5*v(vdd_tdc))-(v(q112)>0.5*v(vdd_tdc)))+
++ abs((v(q112)>0.5*v(vdd_tdc))-(v(q113)>0.5*v(vdd_tdc)))+
++ abs((v(q113)>0.5*v(vdd_tdc))-(v(q114)>0.5*v(vdd_tdc)))+
++ abs((v(q114)>0.5*v(vdd_tdc))-(v(q115)>0.5*v(vdd_tdc)))+
++ abs((v(q115)>0.5*v(vdd_tdc))-(v(q116)>0.5*v(vdd_tdc)))+
++ abs((v(q116)>0.5*v(vdd_tdc))-(v(q117)>0.5*v(vdd_tdc)))+
++ abs((v(q117)>0.5*v(vdd_tdc))-(v(q118)>0.5*v(vdd_tdc)))+
++ abs((v(q118)>0.5*v(vdd_tdc))-(v(q119)>0.5*v(vdd_tdc)))+
++ abs((v(q119)>0.5*v(vdd_tdc))-(v(q120)>0.5*v(vdd_tdc)))+
++ abs((v(q120)>0.5*v(vdd_tdc))-(v(q121)>0.5*v(vdd_tdc)))+
++ abs((v(q121)>0.5*v(vdd_tdc))-(v(q122)>0.5*v(vdd_tdc)))+
++ abs((v(q122)>0.5*v(vdd_tdc))-(v(q123)>0.5*v(vdd_tdc)))+
++ abs((v(q123)>0.5*v(vdd_tdc))-(v(q124)>0.5*v(vdd_tdc)))+
++ abs((v(q124)>0.5*v(vdd_tdc))-(v(q125)>0.5*v(vdd_tdc)))+
++ abs((v(q125)>0.5*v(vdd_tdc))-(v(q126)>0.5*v(vdd_tdc)))+
++ abs((v(q126)>0.5*v(vdd_tdc))-(v(q127)>0.5*v(vdd_tdc)))') at=3n
+* Q must hold while CKR is high and the falling edge runs down the line
+.meas tran ones_held find par('(v(q0)>0.5*v(vdd_tdc))+(v(q1)>0.5*v(vdd_tdc))+(v(q2)>0.5*v(vdd_tdc))+
++ (v(q3)>0.5*v(vdd_tdc))+(v(q4)>0.5*v(vdd_tdc))+(v(q5)>0.5*v(vdd_tdc))+(v(q6)>0.5*v(vdd_tdc))+
++ (v(q7)>0.5*v(vdd_tdc))+(v(q8)>0.5*v(vdd_tdc))+(v(q9)>0.5*v(vdd_tdc))+(v(q10)>0.5*v(vdd_tdc))+
++ (v(q11)>0.5*v(vdd_tdc))+(v(q12)>0.5*v(vdd_tdc))+(v(q13)>0.5*v(vdd_tdc))+(v(q14)>0.5*v(vdd_tdc))+
++ (v(q15)>0.5*v(vdd_tdc))+(v(q16)>0.5*v(vdd_tdc))+(v(q17)>0.5*v(vdd_tdc))+(v(q18)>0.5*v(vdd_tdc))+
++ (v(q19)>0.5*v(vdd_tdc))+(v(q20)>0.5*v(vdd_tdc))+(v(q21)>0.5*v(vdd_tdc))+(v(q22)>0.5*v(vdd_tdc))+
++ (v(q23)>0.5*v(vdd_tdc))+(v(q24)>0.5*v(vdd_tdc))+(v(q25)>0.5*v(vdd_tdc))+(v(q26)>0.5*v(vdd_tdc))+
++ (v(q27)>0.5*v(vdd_tdc))+(v(q28)>0.5*v(vdd_tdc))+(v(q29)>0.5*v(vdd_tdc))+(v(q30)>0.5*v(vdd_tdc))+
++ (v(q31)>0.5*v(vdd_tdc))+(v(q32)>0.5*v(vdd_tdc))+(v(q33)>0.5*v(vdd_tdc))+(v(q34)>0.5*v(vdd_tdc))+
++ (v(q35)>0.5*v(vdd_tdc))+(v(q36)>0.5*v(vdd_tdc))+(v(q37)>0.5*v(vdd_tdc))+(v(q38)>0.5*v(vdd_tdc))+
++ (v(q39)>0.5*v(vdd_tdc))+(v(q40)>0.5*v(vdd_tdc))+(v(q41)>0.5*v(vdd_tdc))+(v(q42)>0.5*v(vdd_tdc))+
++ (v(q43)>0.5*v(vdd_tdc))+(v(q44)>0.5*v(vdd_tdc))+(v(q45)>0.5*v(vdd_tdc))+(v(q46)>0.5*v(vdd_tdc))+
++ (v(q47)>0.5*v(vdd_tdc))+(v(q48)>0.5*v(vdd_tdc))+(v(q49)>0.5*v(vdd_tdc))+(v(q50)>0.5*v(vdd_tdc))+
++ (v(q51)>0.5*v(vdd_tdc))+(v(q52)>0.5*v(vdd_tdc))+(v(q53)>0.5*v(vdd_tdc))+(v(q54)>0.5*v(vdd_tdc))+
++ (v(q55)>0.5*v(vdd_tdc))+(v(q56)>0.5*v(vdd_tdc))+(v(q57)>0.5*v(vdd_tdc))+(v(q58)>0.5*v(vdd_tdc))+
++ (v(q59)>0.5*v(vdd_tdc))+(v(q60)>0.5*v(vdd_tdc))+(v(q61)>0.5*v(vdd_tdc))+(v(q62)>0.5*v(vdd_tdc))+
++ (v(q63)>0.5*v(vdd_tdc))+(v(q64)>0.5*v(vdd_tdc))+(v(q65)>0.5*v(vdd_tdc))+(v(q66)>0.5*v(vdd_tdc))+
++ (v(q67)>0.5*v(vdd_tdc))+(v(q68)>0.5*v(vdd_tdc))+(v(q69)>0.5*v(vdd_tdc))+(v(q70)>0.5*v(vdd_tdc))+
++ (v(q71)>0.5*v(vdd_tdc))+(v(q72)>0.5*v(vdd_tdc))+(v(q73)>0.5*v(vdd_tdc))+(v(q74)>0.5*v(vdd_tdc))+
++ (v(q75)>0.5*v(vdd_tdc))+(v(q76)>0.5*v(vdd_tdc))+(v(q77)>0.5*v(vdd_tdc))+(v(q78)>0.5*v(vdd_tdc))+
++ (v(q79)>0.5*v(vdd_tdc))+(v(q80)>0.5*v(vdd_tdc))+(v(q81)>0.5*v(vdd_tdc))+(v(q82)>0.5*v(vdd_tdc))+
++ (v(q83)>0.5*v(vdd_tdc))+(v(q84)>0.5*v(vdd_tdc))+(v(q85)>0.5*v(vdd_tdc))+(v(q86)>0.5*v(vdd_tdc))+
++ (v(q87)>0.5*v(vdd_tdc))+(v(q88)>0.5*v(vdd_tdc))+(v(q89)>0.5*v(vdd_tdc))+(v(q90)>0.5*v(vdd_tdc))+
++ (v(q91)>0.5*v(vdd_tdc))+(v(q92)>0.5*v(vdd_tdc))+(v(q93)>0.5*v(vdd_tdc))+(v(q94)>0.5*v(vdd_tdc))+
++ (v(q95)>0.5*v(vdd_tdc))+(v(q96)>0.5*v(vdd_tdc))+(v(q97)>0.5*v(vdd_tdc))+(v(q98)>0.5*v(vdd_tdc))+
++ (v(q99)>0.5*v(vdd_tdc))+(v(q100)>0.5*v(vdd_tdc))+(v(q101)>0.5*v(vdd_tdc))+(v(q102)>0.5*v(vdd_tdc))+
++ (v(q103)>0.5*v(vdd_tdc))+(v(q104)>0.5*v(vdd_tdc))+(v(q105)>0.5*v(vdd_tdc))+(v(q106)>0.5*v(vdd_tdc))+
++ (v(q107)>0.5*v(vdd_tdc))+(v(q108)>0.5*v(vdd_tdc))+(v(q109)>0.5*v(vdd_tdc))+(v(q110)>0.5*v(vdd_tdc))+
++ (v(q111)>0.5*v(vdd_tdc))+(v(q112)>0.5*v(vdd_tdc))+(v(q113)>0.5*v(vdd_tdc))+(v(q114)>0.5*v(vdd_tdc))+
++ (v(q115)>0.5*v(vdd_tdc))+(v(q116)>0.5*v(vdd_tdc))+(v(q117)>0.5*v(vdd_tdc))+(v(q118)>0.5*v(vdd_tdc))+
++ (v(q119)>0.5*v(vdd_tdc))+(v(q120)>0.5*v(vdd_tdc))+(v(q121)>0.5*v(vdd_tdc))+(v(q122)>0.5*v(vdd_tdc))+
++ (v(q123)>0.5*v(vdd_tdc))+(v(q124)>0.5*v(vdd_tdc))+(v(q125)>0.5*v(vdd_tdc))+(v(q126)>0.5*v(vdd_tdc))+
++ (v(q127)>0.5*v(vdd_tdc))') at=8.5n
 .end

@@ -58,6 +58,71 @@ def periods(edges):
     return np.diff(edges)
 
 
+def mean_period(edges, start, count):
+    """Mean of count successive periods from the first edge at or after start."""
+    edges = _series(edges, "edges")
+    _increasing(edges, "edges")
+    if count < 1:
+        raise ValueError(f"count must be 1 or more, not {count}")
+    first = int(np.searchsorted(edges, start))
+    if first + count >= len(edges):
+        raise ValueError(f"{len(edges) - first} edges from {start:.6g} on, {count + 1} needed for {count} periods")
+    return float((edges[first + count] - edges[first]) / count)
+
+
+def code_for_period(codes, periods, target):
+    """Fractional code at which the period, straight between neighbouring measured codes, equals target.
+
+    Returns (code, bracketed). Where target lies beyond every measured period, the code comes from the
+    outermost pair on that side and bracketed is False.
+    """
+    codes = _series(codes, "codes", 2)
+    periods = _series(periods, "periods", 2)
+    if len(codes) != len(periods):
+        raise ValueError(f"{len(codes)} codes but {len(periods)} periods")
+    order = np.argsort(codes, kind="stable")
+    codes, periods = codes[order], periods[order]
+    repeated = np.nonzero(np.diff(codes) == 0)[0]
+    if len(repeated):
+        raise ValueError(f"code {codes[repeated[0]]:g} is measured twice")
+
+    def through(index):
+        slope = (periods[index + 1] - periods[index]) / (codes[index + 1] - codes[index])
+        if not slope > 0:
+            raise ValueError(f"the period does not rise from code {codes[index]:g} ({periods[index]:.6g}) to code "
+                             f"{codes[index + 1]:g} ({periods[index + 1]:.6g})")
+        return float(codes[index] + (target - periods[index]) / slope)
+
+    for index in range(len(codes) - 1):
+        if periods[index] <= target <= periods[index + 1]:
+            return through(index), True
+    return through(len(codes) - 2 if target > periods[-1] else 0), False
+
+
+def mean_step(codes, periods):
+    """Period step per code between the lowest and the highest measured code."""
+    codes = _series(codes, "codes", 2)
+    periods = _series(periods, "periods", 2)
+    if len(codes) != len(periods):
+        raise ValueError(f"{len(codes)} codes but {len(periods)} periods")
+    low, high = np.argmin(codes), np.argmax(codes)
+    if codes[low] == codes[high]:
+        raise ValueError(f"every code is {codes[low]:g}")
+    return float((periods[high] - periods[low]) / (codes[high] - codes[low]))
+
+
+def line_delay(launch_edges, arrival_edges, stages):
+    """Delay per stage of a chain, from the first launch edge to the first arrival after it."""
+    launch = _series(launch_edges, "launch_edges")
+    arrival = _series(arrival_edges, "arrival_edges")
+    if stages < 1:
+        raise ValueError(f"stages must be 1 or more, not {stages}")
+    later = arrival[arrival > launch[0]]
+    if len(later) == 0:
+        raise ValueError(f"no arrival after the launch at {launch[0]:.6g}")
+    return float((later[0] - launch[0]) / stages)
+
+
 def phase_ui(ref_edges, clk_edges):
     """Clock phase in cycles since the first clock edge, at each reference edge."""
     ref_edges = _series(ref_edges, "ref_edges")

@@ -4,12 +4,12 @@ import os
 import re
 import resource
 import subprocess
-import threading
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "clockgen.limits.toml"
+CONFIGURATION = ROOT / "signoff" / "clockgen.toml"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 MEMORY_LIMIT = 6 * 2 ** 30
@@ -34,6 +34,11 @@ def corner(name):
     raise SimulationError(f"no corner named {name!r} in {LIMITS.name}")
 
 
+def options():
+    """The simulator options that sign-off puts in every header, from the configuration's [spice] table."""
+    return tomllib.loads(CONFIGURATION.read_text()).get("spice", {}).get("options", "")
+
+
 def header(name):
     """Model and corner lines for a hand run, the same sections that sign-off loads."""
     entry = corner(name)
@@ -44,7 +49,7 @@ def header(name):
              f".lib {folder}/cornerRES.lib res_{res}", f".lib {folder}/cornerCAP.lib cap_{cap}",
              f".lib {folder}/cornerHBT.lib hbt_{hbt}",
              f".lib {folder}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
-             f".include {folder}/sg13g2_bondpad.lib", ".option seed=1 method=trap",
+             f".include {folder}/sg13g2_bondpad.lib", f".option seed=1 {options()}",
              f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     return "\n".join(lines) + "\n"
 
@@ -77,8 +82,12 @@ def _limit_memory():
     resource.setrlimit(resource.RLIMIT_AS, (MEMORY_LIMIT, MEMORY_LIMIT))
 
 
-def run(deck_text, folder, name, minutes=30):
-    """Run one deck in its folder with one thread. Returns (log text, CPU seconds). Any error raises."""
+def run(deck_text, folder, name):
+    """Run one deck in its folder with one thread. Returns (log text, CPU seconds). Any error raises.
+
+    Every deck is bounded by its own stop time. There is no wall-clock kill here, because machines of one
+    kind differ by up to two times and the bench's own time-out is sign-off's.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -94,15 +103,9 @@ def run(deck_text, folder, name, minutes=30):
         raise SimulationError("ngspice is not installed") from None
 
     # wait4 gives this run's own CPU time, also while another run goes on beside it.
-    timer = threading.Timer(minutes * 60, process.kill)
-    timer.start()
     output = process.stdout.read()
     _, status, usage = os.wait4(process.pid, 0)
-    timed_out = not timer.is_alive()
-    timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
-    if timed_out:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
     seconds = usage.ru_utime + usage.ru_stime
     text = output.decode(errors="replace")
     log.write_text(text)

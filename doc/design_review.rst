@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who took no part in it. They worked concrete
 cases through the plan by reading and arithmetic, with a sampled loop model for the loop figures, and
 reported nine faults, all of high severity. A second reading of the plan and the specification added
-the five cases R1 to R5. The table keeps each case, its fix and the test or run that covers it. A test
+the five cases R1 to R5. The review of the first-cut loop found seven more (10 to 16). Of these the table
+holds 15 and 16 so far, which the loop bench has begun to answer. The table keeps each case, its fix and the test or run that covers it. A test
 marked *not built* does not exist yet, and the part it needs is on the pending list (signoff/pending).
 
 .. list-table::
@@ -72,16 +73,40 @@ marked *not built* does not exist yet, and the part it needs is on the pending l
      - high
      - Two runs at every corner: a settling run with behavioural DCO and divider, and a short
        transistor run started in lock.
-     - Loop bench: both runs print their CPU seconds and accepted time points in the bench log. The
-       transistor run took 1,400 s of CPU at typ for nine reference cycles.
+     - Loop bench: every run prints its CPU seconds and accepted time points in the bench log, and
+       the bench prints the CPU of each kind of run (ring_cpu_s, code_cpu_s, settling_cpu_s,
+       transistor_cpu_s) and in all (cpu_s).
    * - 9
      - The DCO bench, at three ring periods per code, and the model's re-measurement overran CI.
      - high
      - Single-edge open-ring delays, an edge pair per code, and ring periods only at the extreme
        codes. The full 4,096-code sweep is a make target.
-     - dco bench prints its CPU time (cpu_s). It took 536 s at typ, 936 s at slow and 1,334 s at
-       fast (`make dco`, schematic), so the 10-minute budget is missed at slow and fast. Unit test of
-       the monotonicity check on a table with one reversed step (tests/test_measure.py).
+     - dco bench prints its CPU time (cpu_s). With KLU it took 774 s at fast (`make dco`,
+       schematic), so the 10-minute budget is still missed there. Unit test of the monotonicity
+       check on a table with one reversed step (tests/test_measure.py).
+   * - 15
+     - A fresh clone run whole on another machine of the same kind failed after 93 minutes: runs were
+       cut by wall-clock kills of 30 and 50 minutes, and the transistor run at slow took 2,560 s of
+       CPU against the 1,400 s recorded at typ.
+     - high
+     - No run is killed on the wall clock below sign-off's own bench time-out. Every run is bounded
+       by its cycles or codes, and each bench's time-out is about twice its longest corner here. The
+       loop bench is listed first. The loop decks use KLU, a 33 ps step limit and trtol = 7, and the
+       TDC flops lost their set-reset latches, which took a quarter of the loop deck's transistors.
+       The tdc deck run for the tap delay is gone, because the code run measures the tap on the loop
+       deck.
+     - CI prints its wall time at its end, and every run its CPU seconds and accepted points.
+   * - 16
+     - The retained fine code came from an isolated ring at whole codes, about two codes away from
+       the loop deck's frequency, and the nine-cycle lock window saw 129 ps at typical.
+     - high
+     - A code run on the whole transistor loop deck holds the FINE register at two codes with the
+       loop open and times N CKV periods at each. The retained code with its fraction, the mean fine
+       step and the TDC tap come from it. FINE carries 12 fractional bits, and the modulator runs
+       whenever the ring does. Loading the code through the register block's code-load waits for
+       the register block.
+     - Loop rows lock_typical and lock_corners. Unit tests of the period, code and tap measurements
+       (tests/test_measure.py) and of the fractional preset (tests/rtl/tb_ctrl_loop.sv).
    * - R1
      - A coarse code changed on the running ring can leave three edges circulating (mux A falls
        while the newly enabled gates are still low), so the ring runs near three times its

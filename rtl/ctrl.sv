@@ -19,7 +19,7 @@ module ctrl (
     input  logic         run_en,
     input  logic [3:0]   ndiv,
     input  logic [3:0]   preset_k,
-    input  logic [7:0]   preset_f,
+    input  logic [19:0]  preset_f,
     input  logic [11:0]  kp,
     input  logic [11:0]  ki,
     input  logic [15:0]  norm,
@@ -106,10 +106,12 @@ module ctrl (
         .fine_code   (fine_code)
     );
 
+    // The modulator runs whenever the ring does, so a preset fraction is
+    // dithered from the first cycle, before the loop takes its first sample.
     sigma_delta modulator (
         .clk       (fref_b),
         .rst_n     (rst_n),
-        .update    (sample_valid),
+        .update    (run),
         .fine_code (fine_code),
         .code      (code_next)
     );

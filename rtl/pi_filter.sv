@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 // Proportional-integral filter on the phase error, scaled by 1/KDCO into fine
-// codes around the preset: F = preset_f + (kp e + sum of ki e) x norm. F has 12
-// fractional bits and is clamped to 0 .. 255. The integrator stops while F is
+// codes around the preset: F = preset_f + (kp e + sum of ki e) x norm. The
+// preset and F have 12 fractional bits, and F is clamped to 0 .. 255. The integrator stops while F is
 // clamped and the error pushes it further, so it does not wind up.
 module pi_filter (
     input  logic               clk,
@@ -12,7 +12,7 @@ module pi_filter (
     input  logic [11:0]        kp,
     input  logic [11:0]        ki,
     input  logic [15:0]        norm,
-    input  logic [7:0]         preset_f,
+    input  logic [19:0]        preset_f,
     output logic [19:0]        fine_code
 );
     // integrator in UI per cycle with 32 fractional bits, held within 256
@@ -74,7 +74,7 @@ module pi_filter (
     always_comb begin
         code_offset         = filter_out * $signed({1'b0, norm});
         code_offset_shifted = code_offset >>> 14;
-        code_sum            = $signed({14'd0, preset_f, 12'd0}) + code_offset_shifted[33:0];
+        code_sum            = $signed({14'd0, preset_f}) + code_offset_shifted[33:0];
         clamped_high = code_sum > CODE_MAX;
         clamped_low  = code_sum < 0;
         if (clamped_high)

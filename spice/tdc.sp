@@ -7,28 +7,21 @@ Cw_y y vss 0.4f ; about 4 um of Metal2 to the next tap and two flops
 .ends tdc_tap
 
 .subckt tdc_flop inp inn ck q vdd vss
-* StrongARM latch
+* StrongARM latch, read while ck is high
+* q is the latch node itself. The logic registers Q on the falling FREF_B edge, while CKR is still high
+* for up to one and a half CKV periods, so the set-reset latch that held Q through the low phase is left out.
 XMT tail ck vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the input pair for a quick decision, small for the ckr load
 XM1 x1 inp tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small pair keeps the tap load and kickback low
 XM2 x2 inn tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches XM1
-XM3 outn outp x1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; latch only drives the set-reset gates
-XM4 outp outn x2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches XM3
-XM5 outn outp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; restores the high side, near minimum
-XM6 outp outn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches XM5
-XM7 outn ck vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, precharge has the whole low phase
-XM8 outp ck vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, as XM7
+XM3 qb q x1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM4 q qb x2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches XM3
+XM5 qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; restores the high side, near minimum
+XM6 q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches XM5
+XM7 qb ck vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, precharge has the whole low phase
+XM8 q ck vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, as XM7
 XM9 x1 ck vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the last decision from x1
 XM10 x2 ck vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, as XM9
-
-* NAND set-reset latch
-XM11 q outn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drives 3 fF of logic input and wire
-XM12 q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XM11
-XM13 q outn stack1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; stack of two, as strong as XM11
-XM14 stack1 qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XM13
-XM15 qb outp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; mirror of XM11
-XM16 qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; mirror of XM12
-XM17 qb outp stack2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; mirror of XM13
-XM18 stack2 q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; mirror of XM14
+Cw_qb qb vss 3f ; dummy wire as long as the q wire to the logic, so both latch nodes carry the same load
 .ends tdc_flop
 
 .subckt tdc fref dith ckr

@@ -5,8 +5,9 @@ import pytest
 from scipy.optimize import brentq
 from scipy.special import j0, j1
 
-from clockgen.measure import (count_errors, crossings, decode_count, lock_error_ps, negative_steps, overlap_pct,
-                              periods, phase_error_ui, phase_ui, spur_dbc, step_min, step_response)
+from clockgen.measure import (code_for_period, count_errors, crossings, decode_count, line_delay, lock_error_ps,
+                              mean_period, mean_step, negative_steps, overlap_pct, periods, phase_error_ui, phase_ui, spur_dbc,
+                              step_min, step_response)
 
 F_REF = 50e6
 F_CKV = 600e6
@@ -80,6 +81,72 @@ def test_periods():
         periods([1.0])
     with pytest.raises(ValueError, match="not increasing at index 2"):
         periods([0.0, 1.0, 1.0])
+
+
+# code runs
+
+def test_mean_period_counts_from_start():
+    # 1.6 ns periods up to 9.6 ns, then 1.7 ns: each count of periods sees its own
+    edges = np.concatenate((np.arange(0, 10e-9, 1.6e-9), 9.6e-9 + np.arange(1, 9) * 1.7e-9))
+    assert abs(mean_period(edges, 1e-9, 5) - 1.6e-9) < 1 * FS
+    assert abs(mean_period(edges, 9.6e-9, 8) - 1.7e-9) < 1 * FS
+    assert abs(mean_period(edges, 8e-9, 2) - 1.65e-9) < 1 * FS
+
+
+def test_mean_period_refuses_short_or_bad_input():
+    edges = np.arange(0, 10e-9, 1e-9)
+    with pytest.raises(ValueError, match="4 edges from"):
+        mean_period(edges, 5.5e-9, 4)
+    with pytest.raises(ValueError, match="count must be"):
+        mean_period(edges, 0, 0)
+    with pytest.raises(ValueError, match="not increasing"):
+        mean_period(edges[::-1], 0, 3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_for_period_between_measured_codes(order):
+    codes, periods_ps = np.array([100, 102, 104])[::order], np.array([1660e-12, 1664e-12, 1665e-12])[::order]
+    code, bracketed = code_for_period(codes, periods_ps, 1661e-12)
+    assert bracketed and abs(code - 100.5) < 1e-9
+    # the flatter upper pair must be used above 1664 ps, not the mean slope
+    code, bracketed = code_for_period(codes, periods_ps, 1664.5e-12)
+    assert bracketed and abs(code - 103.0) < 1e-9
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_for_period_beyond_both_ends(order):
+    codes, periods_ps = np.array([100, 102, 104])[::order], np.array([1660e-12, 1664e-12, 1665e-12])[::order]
+    code, bracketed = code_for_period(codes, periods_ps, 1666e-12)
+    assert not bracketed and abs(code - 106.0) < 1e-9
+    code, bracketed = code_for_period(codes, periods_ps, 1658e-12)
+    assert not bracketed and abs(code - 99.0) < 1e-9
+
+
+def test_code_for_period_refuses_bad_tables():
+    with pytest.raises(ValueError, match="does not rise"):
+        code_for_period([100, 102], [1664e-12, 1660e-12], 1666e-12)
+    with pytest.raises(ValueError, match="measured twice"):
+        code_for_period([100, 100], [1660e-12, 1664e-12], 1661e-12)
+    with pytest.raises(ValueError, match="2 needed"):
+        code_for_period([100], [1660e-12], 1661e-12)
+    with pytest.raises(ValueError, match="3 codes but 2 periods"):
+        code_for_period([100, 101, 102], [1660e-12, 1661e-12], 1661e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mean_step_spans_lowest_to_highest(order):
+    codes, periods_ps = np.array([100, 103, 104, 108])[::order], np.array([1660e-12, 1668e-12, 1663e-12, 1664e-12])[::order]
+    assert abs(mean_step(codes, periods_ps) - 0.5e-12) < 1e-21
+    with pytest.raises(ValueError, match="every code"):
+        mean_step([100, 100], [1660e-12, 1661e-12])
+
+
+def test_line_delay_takes_first_arrival_after_launch():
+    assert abs(line_delay([5e-9, 25e-9], [1e-9, 9.064e-9, 29e-9], 127) - 32e-12) < 1e-18
+    with pytest.raises(ValueError, match="no arrival"):
+        line_delay([5e-9], [1e-9, 4e-9], 127)
+    with pytest.raises(ValueError, match="stages"):
+        line_delay([5e-9], [6e-9], 0)
 
 
 # phase

@@ -316,11 +316,11 @@ def fine_sweep(setting, k):
     return _periods(result)
 
 
-def ring_period(setting, k, f, estimate=None, options=""):
+def ring_period(setting, k, f, estimate=None, options="", max_step=MAX_STEP):
     """Closed-ring period in seconds at codes k and f, from the second to the third rising CKV edge.
 
     estimate, a period at the same codes, shortens the run; without it the stop time holds at every corner.
-    options are extra .option settings, for a caller that must match its own run's tolerances.
+    options and max_step are for a caller that must match its own run's tolerances.
     """
     sel, en, dcv, itp = _ports()
     vdd = setting.vdd
@@ -345,7 +345,7 @@ def ring_period(setting, k, f, estimate=None, options=""):
              f"Xfine va vb {dcv} {itp} fine_out {SUPPLY} 0 dco_fine",
              f"Cckv ckv 0 {CKV_LOAD}",
              "",
-             f".tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
+             f".tran {max_step:g} {stop:.6g} 0 {max_step:g}",
              ".save v(ckv)",
              f".meas tran period trig v(ckv) val={vdd / 2:g} rise=2 targ v(ckv) val={vdd / 2:g} rise=3",
              f".meas tran ckv_rise trig v(ckv) val={0.1 * vdd:g} rise=2 targ v(ckv) val={0.9 * vdd:g} rise=2",

@@ -9,6 +9,7 @@ REFERENCE_PERIOD = 20e-9
 REFERENCE_EDGE = 125e-12   # 0 to 100 %, so 100 ps from 10 to 90 %
 REFERENCE_START = 5e-9
 BRIDGE_CHUNK = 32
+FINE_FRACTION = 12
 # Output resistance of the logic cells that drive the analog control lines, as in the dco bench.
 CELL_OHMS = 2000
 
@@ -37,12 +38,14 @@ module {name} (
     logic [7:0]  fcode;
     logic        dith;
     logic [3:0]  n;
+    logic [19:0] preset_f;
 
     assign outputs = {{run, sel, en, fcode, dith}};
+{preset}
 {body}
     ctrl core (
         .fref_b(fref_b), .ckr(ckr), .rst_n(rst_n), .q({{q3, q2, q1, q0}}), .cnt(cnt),
-        .run_en(1'b{run_en}), .ndiv(4'd{ndiv}), .preset_k(4'd{preset_k}), .preset_f(8'd{preset_f}),
+        .run_en(1'b{run_en}), .ndiv(4'd{ndiv}), .preset_k(4'd{preset_k}), .preset_f(preset_f),
         .kp(12'd{kp}), .ki(12'd{ki}), .norm(16'd{norm}), .tv_inv(16'd{tv_inv}), .dither_en(1'b{dither_en}),
         .run(run), .sel(sel), .en(en), .dcv(), .itp(), .dith(dith), .n(n), .fcode(fcode), .lock_seen()
     );
@@ -69,6 +72,11 @@ def reference_source(edges, vdd):
         points += [(rise, 0.0), (rise + REFERENCE_EDGE, vdd), (fall, vdd), (fall + REFERENCE_EDGE, 0.0)]
     text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
     return [f"Vfref fref_source 0 PWL({text})", "Rfref fref_source fref 50"]
+
+
+def q_loads():
+    """The logic input and its wire on each Q, as in the tdc bench."""
+    return [f"Cq{i} q{i} 0 3f" for i in range(128)]
 
 
 def reset_source(vdd):
@@ -123,15 +131,33 @@ def models(vdd):
             "t_rise=40e-12 t_fall=40e-12"]
 
 
+def fine_register(codes):
+    """Verilog that drives the FINE register (8.12 bits): codes[0] until the first falling FREF_B edge after
+    reset, codes[1] from then on, so the code registers take codes[1] on reference edge 1."""
+    words = [round(code * 2 ** FINE_FRACTION) for code in codes]
+    if not all(0 <= word < 256 * 2 ** FINE_FRACTION for word in words):
+        raise SimulationError(f"fine code outside 0 to 255: {codes}")
+    if len(words) == 1:
+        return f"    assign preset_f = 20'd{words[0]};\n"
+    first, second = words
+    return ("    always_ff @(negedge fref_b or negedge rst_n)\n"
+            f"        if (!rst_n)\n            preset_f <= 20'd{first};\n"
+            f"        else\n            preset_f <= 20'd{second};\n")
+
+
 def wrapper(folder, config, name, count_port, extra_ports="", body="", extra_sources=()):
+    """Compile the logic for one run. config maps each register to its value, and config["fine"] holds one
+    fine code, or two that the FINE register takes in turn (see fine_register)."""
     source = Path(folder) / f"{name}.sv"
-    source.write_text(WRAPPER.format(name=name, count_port=count_port, extra_ports=extra_ports, body=body, **config))
+    registers = {key: value for key, value in config.items() if key != "fine"}
+    source.write_text(WRAPPER.format(name=name, count_port=count_port, extra_ports=extra_ports, body=body,
+                                     preset=fine_register(config["fine"]), **registers))
     return compile_model([*sorted((ROOT / "rtl").glob("*.sv")), *extra_sources, source], folder, name, name)
 
 
-def control_logic(folder, vdd, config):
-    """The logic between the transistor blocks: config maps each register input to its value."""
-    vvp = wrapper(folder, config, "ctrl_cosim", "    input  logic [6:0]  cnt,")
+def control_logic(folder, vdd, config, name):
+    """The logic between the transistor blocks, compiled as name: config maps each register to its value."""
+    vvp = wrapper(folder, config, name, "    input  logic [6:0]  cnt,")
     analog = ["fref_b", "ckr", "rst_n", *bus("q", 128), *bus("cnt", 7)]
     driven = ["run", *bus("sel", 4), *bus("en", 16), "dith", *bus("dcv", 128), *bus("itp", 128)]
     return [*models(vdd), *ratio(config, vdd),

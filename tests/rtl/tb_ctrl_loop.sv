@@ -11,7 +11,7 @@ module tb_ctrl_loop;
     logic         run_en = 1'b0;
     logic [3:0]   ndiv = 4'd10;
     logic [3:0]   preset_k = 4'd7;
-    logic [7:0]   preset_f = 8'd100;
+    logic [19:0]  preset_f = 20'd411136;   // 100.375 codes
     logic [11:0]  kp = 12'd676;
     logic [11:0]  ki = 12'd164;
     logic [15:0]  norm = 16'd6400;
@@ -33,6 +33,7 @@ module tb_ctrl_loop;
     int     errors = 0;
     int     checks = 0;
     int     wraps = 0;
+    int     carries;
 
     // stimulus state
     int     edges = 0;
@@ -46,7 +47,7 @@ module tb_ctrl_loop;
     int     taps_prev = 0;
     longint error_model = 0;
     real    integral_model = 0.0;
-    real    fine_model = 100.0;
+    real    fine_model = 100.375;
     logic   pending = 1'b0;
     logic   pending_valid = 1'b0;
 
@@ -94,7 +95,7 @@ module tb_ctrl_loop;
 
         error_ui = real'(error_model) / 65536.0;
         step = real'(ki) / 65536.0 * error_ui;
-        candidate = real'(preset_f) + (real'(kp) / 4096.0 * error_ui + integral_model + step) * real'(norm) / 64.0;
+        candidate = real'(preset_f) / 4096.0 + (real'(kp) / 4096.0 * error_ui + integral_model + step) * real'(norm) / 64.0;
         if (!((candidate > 255.0 && step > 0.0) || (candidate < 0.0 && step < 0.0)))
             integral_model += step;
         fine_model = clamp_code(candidate);
@@ -117,7 +118,7 @@ module tb_ctrl_loop;
             $display("FAIL %s: e = %0d, expected %0d (2^-16 UI)", label, $signed(dut.detector.error_prev), error_model);
             errors++;
         end
-        if (fcode != floor_code && !(pending_valid && fcode == floor_code + 1)) begin
+        if (fcode != floor_code && !(run_last && fcode == floor_code + 1)) begin
             $display("FAIL %s: fcode = %0d, F = %f", label, fcode, fine_model);
             errors++;
         end
@@ -152,7 +153,7 @@ module tb_ctrl_loop;
         #4 rst_n = 1'b1;
         #5;
         repeat (3) cycle(10, 0, "idle");
-        if (fcode !== preset_f || run !== 1'b0) begin
+        if (fcode !== preset_f[19:12] || run !== 1'b0) begin
             $display("FAIL idle: fcode %0d, run %b", fcode, run);
             errors++;
         end
@@ -163,10 +164,21 @@ module tb_ctrl_loop;
         taps = 90;
         repeat (12) cycle(10, 0, "locked");
 
+        // in lock the modulator dithers the preset fraction, 3 codes up in 8
+        carries = 0;
+        repeat (8) begin
+            cycle(10, 0, "fraction");
+            carries += int'(fcode == preset_f[19:12] + 8'd1);
+        end
+        if (carries != 3) begin
+            $display("FAIL fraction: %0d of 8 cycles one code up, expected 3", carries);
+            errors++;
+        end
+
         // phase lead by one CKV edge raises the code
         cycle(11, 0, "lead count");
         repeat (4) cycle(10, 0, "after lead");
-        if (fcode <= preset_f + 8'd16) begin
+        if (fcode <= preset_f[19:12] + 8'd16) begin
             $display("FAIL sign: fcode %0d after a 1 UI lead", fcode);
             errors++;
         end
@@ -179,7 +191,7 @@ module tb_ctrl_loop;
         repeat (3) cycle(9, 0, "lag count");
         repeat (3) cycle(10, 8, "lag tdc");
         repeat (10) cycle(10, 0, "after lag");
-        if (fcode >= preset_f) begin
+        if (fcode >= preset_f[19:12]) begin
             $display("FAIL sign: fcode %0d after a lag", fcode);
             errors++;
         end

@@ -11,7 +11,7 @@ module tb_ctrl_reset;
     logic         run_en;
     logic [3:0]   ndiv;
     logic [3:0]   preset_k;
-    logic [7:0]   preset_f;
+    logic [19:0]  preset_f;
     logic [11:0]  kp;
     logic [11:0]  ki;
     logic [15:0]  norm;
@@ -73,7 +73,7 @@ module tb_ctrl_reset;
         run_en = 1'b0;
         ndiv = 4'd12;
         preset_k = 4'd9;
-        preset_f = 8'd21;
+        preset_f = 20'd86016;   // 21 codes
         kp = 12'd676;
         ki = 12'd164;
         norm = 16'd6400;

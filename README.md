@@ -40,66 +40,93 @@ prints.
 ## Results
 
 Every figure below comes from the schematic netlists (hand-written transistor-level SPICE with junction
-areas and estimated wire loads, no layout yet). The specification's limits and the open rows are in
-signoff/clockgen.limits.toml and signoff/pending.
+areas and estimated wire loads, no layout yet). The specification's limits are in
+signoff/clockgen.limits.toml, and the open rows in signoff/pending.
 
 | Figure | typ | slow | fast | Specification limit or budget | From |
 |---|---|---|---|---|---|
-| Lock error at CLK_OUT, 8 cycles, N = 12 | 128.9 ps (missed) | 24.9 ps | not finished | 100 ps or less | loop bench, transistor run (`make loop CORNER=...`), transistors |
-| Reference spur at CLK_OUT | -58.9 dBc | -55.8 dBc | not finished | -35 dBc or less | loop bench, transistor run, transistors |
-| Count errors of the divider against CKV | 0 | 0 | not finished | | loop bench, transistor run, transistors |
-| Analog supply power at 600 MHz (analog_power_mw) | 1.64 mW | | | 22 mW (the logic is not counted yet) | loop bench, transistor run, transistors |
-| Settling after a 1 ns reference step (10 % band) | not settled within 15 cycles | 10.95 cycles, 2.3 % overshoot | not finished | | loop bench, settling run, behavioural DCO and divider |
-| DCO highest frequency, K = 0, F = 0 | 955.7 MHz | 666.9 MHz | 1334.4 MHz | 600 MHz or more | `make dco`, closed ring, schematic |
-| DCO lowest frequency, K = 15, F = 255 | 228.0 MHz | 162.7 MHz | 312.6 MHz | 400 MHz or less | `make dco`, closed ring, schematic |
-| Worst overlap of a coarse step by the fine range | 45.8 % | 39.9 % | 50.6 % | 10 % or more | `make dco`, open ring, schematic |
-| Smallest period step (fine and coarse) | -2.37 ps | -7.66 ps | -1.51 ps | 0 ps or more (missed) | `make dco`, open ring, schematic |
-| Coarse step | 185 to 211 ps | 264 to 292 ps | 140 to 150 ps | | `make dco`, open ring, schematic |
-| TDC span of 128 taps | 4.05 ns | 5.71 ns | 2.91 ns | 2.5 ns or more | `make tdc`, schematic |
-| TDC tap | 31.9 ps | 44.9 ps | 22.9 ps | | `make tdc`, schematic |
+| Lock error at CLK_OUT, 8 cycles, N = 12 | 35.1 ps | 9.6 ps | 7.6 ps | 100 ps or less | loop bench, transistor run, transistors |
+| Reference spur at CLK_OUT | -57.0 dBc | -58.1 dBc | -51.9 dBc | -35 dBc or less | loop bench, transistor run, transistors |
+| Count errors of the divider against CKV | 0 | 0 | 0 | | loop bench, transistor run, transistors |
+| Analog supply power at 600 MHz (analog_power_mw) | 1.66 mW | 1.41 mW | 2.00 mW | 22 mW (the logic is not counted yet) | loop bench, transistor run, transistors |
+| Retained codes K and F for N = 12 | 2 and 212.53 | 0 and 120.05 | 5 and 210.62 | | loop bench, code runs, transistors |
+| Mean fine step around F | 1.67 ps | 1.18 ps | 1.04 ps | 1.3 ps or less at slow | loop bench, code runs, transistors |
+| Settling after a 1 ns reference step (10 % band) | 8.8 cycles, 5.7 % overshoot | 10.0 cycles, 2.9 % | 9.7 cycles, 3.5 % | | loop bench, settling run, behavioural DCO and divider |
+| DCO highest frequency, K = 0, F = 0 | 955.7 MHz | 666.9 MHz | 1334.4 MHz | 600 MHz or more | dco bench, closed ring, schematic |
+| DCO lowest frequency, K = 15, F = 255 | 228.0 MHz | 162.7 MHz | 312.6 MHz | 400 MHz or less | dco bench, closed ring, schematic |
+| Worst overlap of a coarse step by the fine range | 45.8 % | 39.9 % | 50.6 % | 10 % or more | dco bench, open ring, schematic |
+| Smallest period step (fine and coarse) | -2.37 ps | -7.66 ps | -1.51 ps | 0 ps or more (missed) | dco bench, open ring, schematic |
+| Coarse step | 185 to 211 ps | 264 to 292 ps | 140 to 150 ps | | dco bench, open ring, schematic |
+| TDC span of 128 taps | 4.05 ns | 5.74 ns | 2.91 ns | 2.5 ns or more | tdc bench, schematic |
+| TDC tap | 31.9 ps | 45.2 ps | 22.9 ps | | tdc bench, schematic |
 | Divider, N = 8 and 12, counting right up to | 1.2 GHz | 0.8 GHz | 1.7 GHz | 1.2 times the DCO highest | `make decks` (benches/divider.sp), schematic |
 | CKV fall to CKR rise | 350 ps | 488 ps | 256 ps | | `make decks` (benches/retime.sp), schematic |
 | CLK_OUT rise and fall into 200 fF | 62 and 54 ps | 87 and 77 ps | 45 and 41 ps | | `make decks` (benches/outbuf.sp), schematic |
 
-The loop figures come from the waveforms of the transistor runs of `signoff sim signoff/clockgen.toml loop`
-at typ and slow, measured with the bench's own lock_figures after the runs ended. The bench finished at
-typ and slow (settling runs included); at fast it had not finished when these figures were taken. At typ the run starts about two fine
-codes away from the reference frequency and the loop pulls in within the window, so lock_typical is missed
-(see doc/notes/loop-preset-offset.md).
+The loop, dco and tdc figures are those of the sign-off benches (`signoff sim signoff/clockgen.toml
+BENCH --corner CORNER`, or `make loop`, `make dco` and `make tdc` with `CORNER=`), and CI runs them all.
+The loop bench's lock, spur, count, power and settling figures come from its transistor and settling runs
+at each corner, and the retained codes from its code runs. Lock holds at every corner, so lock_typical and
+lock_corners are met. The DCO rows dco_fmin, dco_fmax and dco_overlap are met at every corner. The fine
+sweep still finds negative steps, so dco_monotonic is missed (see the note "DCO interpolator steps are
+uneven"). The divider, retime and output buffer figures come from the block decks of the first
+cut, which have not changed since.
 
-The DCO rows dco_fmin, dco_fmax and dco_overlap are met at every corner. The fine sweep still finds
-negative steps, so dco_monotonic is missed (see doc/notes/dco-leg-steps-uneven.md).
+| Cost of a run, CPU seconds (accepted points) | typ | slow | fast |
+|---|---|---|---|
+| Loop bench, ring runs for the first estimate | 155 | 134 | 185 |
+| Loop bench, code runs on the loop deck | 301 (1 run) | 236 (1 run) | 626 (2 runs) |
+| Loop bench, transistor run, 186.5 ns | 1,021 (6,018) | 876 (5,915) | 1,065 (6,062) |
+| Loop bench, settling run, 367.5 ns | 1,129 (11,382) | 1,038 (10,737) | 1,170 (11,984) |
+| Loop bench, wall time | 1,589 s | 1,411 s | 1,984 s |
+| dco bench | | | 774 |
+
+These were run with the three loop corners side by side. A whole CI run (`bash .ci/run`) prints its wall
+time at its end.
+
+![Lock at typical](doc/plots/lock_typ.png)
 
 ![DCO tuning at typical](doc/plots/dco_tuning_typ.png)
 
 The plots are written by `python3 -m clockgen.plots DCO_RUN LOOP_RUN doc/plots` from the run folders of
-the dco and loop benches at typical.
+the dco and loop benches at typical. The lock plot shows the phase error at CLK_OUT against FREF at each
+reference edge of the transistor run, with its mean removed.
 
 ## How the loop works
 
 The buffered reference FREF_B starts the 128-tap TDC line, and the retime flop turns the first falling
 CKV edge after it into CKR. CKR samples the line in the sense-amplifier bank and captures the divider's
 count, so the integer phase (count) and the fraction (taps between FREF_B and CKR) refer to the same CKV
-edge. The logic registers both on the falling edge of FREF_B, forms the phase error in CKV periods from
-the count change against N and the change of the TDC reading divided by TV, and runs the
-proportional-integral filter (Kp = 0.165, Ki = 2.5e-3, designed in z with the two-cycle latency) and a
-first-order sigma-delta modulator on the 8-bit fine code. The coarse code stays frozen, so tracking moves
-only the fine code. CKR follows FREF_B by between one clock-to-output delay of the retime flop and one
-CKV period more.
+edge. The logic registers both on the falling edge of FREF_B, while CKR is still high, forms the phase
+error in CKV periods from the count change against N and the change of the TDC reading divided by TV, and
+runs the proportional-integral filter (Kp = 0.165, Ki = 2.5e-3, designed in z with the two-cycle
+latency) and a first-order sigma-delta modulator on the 8-bit fine code. The coarse code stays frozen,
+so tracking moves only the fine code. CKR follows FREF_B by between one clock-to-output delay of the
+retime flop and one CKV period more.
 
-The loop bench (clockgen/benches/loop.py) measures its own presets at each corner: the TDC tap from the
-tdc deck, the coarse code from closed-ring periods at F = 21 (where a band search lands), and the fine
-code and fine gain from ring periods at that coarse code. It then runs two simulations side by side:
+The loop bench (clockgen/benches/loop.py) finds the codes it starts from at each corner, in the way a
+part that has locked once keeps them:
+
+1. Ring runs of the DCO alone pick the coarse code that a band search at F = 21 lands on, and a first
+   fine code by two secant steps.
+2. Code runs of the whole transistor loop deck hold the FINE register at two codes four apart while the
+   loop is still open, and time N CKV periods at each. The retained code is where the period meets
+   N x FREF, fraction included, between neighbouring measured codes. The mean fine step there sets the
+   gain normalization, and the TDC tap in the same run sets TV. A second code run follows only where the
+   first pair does not bracket the answer.
+3. Two runs go side by side:
 
 | Run | Blocks | Length | Figures |
 |---|---|---|---|
-| Settling run | behavioural DCO (a phase-continuous source on the corner's code-to-period table) and divider, TDC, retime and output buffer on transistors | 18 reference cycles, every reference edge 1 ns late from edge 3 on | settle_cycles |
-| Transistor run | every block on transistors, started at the preset codes | 9 reference cycles, lock window of edges 1 to 8 | lock_error_ps, spur_dbc, power_mw, count_errors |
+| Settling run | behavioural DCO (a phase-continuous source on a straight code-to-period table through the retained code with the mean step) and divider, TDC, retime and output buffer on transistors | 18 reference cycles, every reference edge 1 ns late from edge 3 on | settle_cycles |
+| Transistor run | every block on transistors, started with the retained codes | 9 reference cycles, lock window of edges 1 to 8 | lock_error_ps, spur_dbc, analog_power_mw, count_errors |
 
-Each run prints its CPU seconds and accepted time points to the bench log. The logic runs inside ngspice
-through d_cosim with Icarus. Not built yet: band search, gain normalization in the logic, lock and
-loss-of-lock flags, standby and wake, the register block, the model, the logic's bench and flow, the drawn
-fine stage and the four faults. They are listed in signoff/pending with the rows that wait for them.
+FINE carries 12 fractional bits, and the modulator runs whenever the ring does, so the fraction of the
+retained code is dithered from the first cycle. Each run prints its CPU seconds and accepted time points
+to the bench log. The logic runs inside ngspice through d_cosim with Icarus. Not built yet: band search,
+gain normalization in the logic, lock and loss-of-lock flags, standby and wake, the register block, the
+model, the logic's bench and flow, the drawn fine stage and the four faults. They are listed in
+signoff/pending with the rows that wait for them.
 
 ## Layout of the repository
 

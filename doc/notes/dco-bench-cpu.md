@@ -11,3 +11,10 @@ We changed both factors:
 - The three coarse sweeps run in one transient after a single pilot run of four codes, and the fine sweep takes its delay estimates from the coarse run, so it needs no pilot of its own.
 
 The bench prints cpu_s. The figures it gave are in the DCO design note.
+
+The bench was still far over budget at slow and fast (936 s and 1,334 s), and under the load of a whole
+CI run the fine run at fast took over 28 minutes of CPU. `rusage all` on a 4 ns piece of that run showed
+why: the default sparse solver spent 35.5 s of the 53.5 s in factoring the matrix, because va, vb and
+fine_out each reach 128 legs or units. With `.option klu` (now in the [spice] options of
+signoff/clockgen.toml, so every deck gets it) the same piece took 13.3 s with the same 294 points and
+1,625 iterations, and the whole bench at fast took 774 s with the same figures to the last digit.
