@@ -63,8 +63,9 @@ signoff/clockgen.limits.toml, and the open rows in signoff/pending.
 | CKV fall to CKR rise | 350 ps | 488 ps | 256 ps | | `make decks` (benches/retime.sp), schematic |
 | CLK_OUT rise and fall into 200 fF | 62 and 54 ps | 87 and 77 ps | 45 and 41 ps | | `make decks` (benches/outbuf.sp), schematic |
 
-The loop, dco and tdc figures are those of the sign-off benches (`signoff sim signoff/clockgen.toml
-BENCH --corner CORNER`, or `make loop`, `make dco` and `make tdc` with `CORNER=`), and CI runs them all.
+The loop, dco and tdc figures are those of the sign-off benches in a whole CI run (`signoff run
+signoff/clockgen.toml`). One bench at one corner runs with `signoff sim signoff/clockgen.toml BENCH
+--corner CORNER`, or `make loop`, `make dco` and `make tdc` with `CORNER=`.
 The loop bench's lock, spur, count, power and settling figures come from its transistor and settling runs
 at each corner, and the retained codes from its code runs. Lock holds at every corner, so lock_typical and
 lock_corners are met. The DCO rows dco_fmin, dco_fmax and dco_overlap are met at every corner. The fine
@@ -72,17 +73,19 @@ sweep still finds negative steps, so dco_monotonic is missed (see the note "DCO 
 uneven"). The divider, retime and output buffer figures come from the block decks of the first
 cut, which have not changed since.
 
-| Cost of a run, CPU seconds (accepted points) | typ | slow | fast |
+| Cost of a run in CI, CPU seconds (accepted points) | typ | slow | fast |
 |---|---|---|---|
-| Loop bench, ring runs for the first estimate | 155 | 134 | 185 |
-| Loop bench, code runs on the loop deck | 301 (1 run) | 236 (1 run) | 626 (2 runs) |
-| Loop bench, transistor run, 186.5 ns | 1,021 (6,018) | 876 (5,915) | 1,065 (6,062) |
-| Loop bench, settling run, 367.5 ns | 1,129 (11,382) | 1,038 (10,737) | 1,170 (11,984) |
-| Loop bench, wall time | 1,589 s | 1,411 s | 1,984 s |
-| dco bench | | | 774 |
+| Loop bench, ring runs for the first estimate | 137 | 101 | 171 |
+| Loop bench, code runs on the loop deck, 52 ns each | 265 (1 run) | 212 (1 run) | 553 (2 runs) |
+| Loop bench, transistor run, 186.5 ns | 963 (6,018) | 821 (5,915) | 1,002 (6,062) |
+| Loop bench, settling run, 367.5 ns | 1,065 (11,382) | 975 (10,737) | 1,111 (11,984) |
+| Loop bench, all runs | 2,429 | 2,108 | 2,837 |
+| dco bench, all runs | 1,099 | 1,244 | 967 |
 
-These were run with the three loop corners side by side. A whole CI run (`bash .ci/run`) prints its wall
-time at its end.
+These come from one whole CI run (`bash .ci/run` on a fresh clone), which took 49 min 49 s here. Sign-off
+runs eight bench runs at a time and began with the nine runs of the dco bench (three corners and six
+mismatch samples). Eight of them side by side took 17 to 21 minutes, about twice their CPU time alone
+(the dco bench alone at fast took 774 s), and the loop bench's three corners then took 20 to 29 minutes.
 
 ![Lock at typical](doc/plots/lock_typ.png)
 
