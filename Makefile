@@ -8,7 +8,7 @@ CONFIG := signoff/clockgen.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup loop test rtl dco tdc decks signoff clean
+.PHONY: all setup loop relock test rtl dco tdc decks signoff clean
 
 all: loop
 
@@ -25,17 +25,31 @@ $(STAMP):
 loop: setup rtl
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# relock from standby on transistors against the model; outside CI for its cost, see the README
+relock: setup rtl
+	python3 -m clockgen.hand --corner $(CORNER) clockgen.benches.loop relock
+
 dco: setup
 	signoff sim $(CONFIG) dco --corner $(CORNER) --samples 0
 
 tdc: setup
 	signoff sim $(CONFIG) tdc --corner $(CORNER)
 
+# DCO tables of the logic bench at one corner, tests/cases/dco_table_CORNER.json (about 20 minutes of CPU)
+.PHONY: tables
+tables: setup
+	python3 -m clockgen.tables --corner $(CORNER)
+
 # block decks that are not sign-off benches
 decks: setup
 	for deck in divider retime outbuf; do \
 		python3 -m clockgen.deck benches/$$deck.sp --corner $(CORNER) || exit 1; \
 	done
+
+# retime and TDC sweep across the balance point at one corner
+.PHONY: sweep
+sweep: setup
+	python3 -m clockgen.deck benches/retime_tdc.sp --corner $(CORNER)
 
 test: setup rtl
 	python3 -m pytest -q tests

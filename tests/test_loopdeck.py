@@ -7,17 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from clockgen.benches import loopdeck
+from clockgen.benches import loop, loopdeck
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def test_late_reference_edges_move_from_their_edge_on():
-    plain = loopdeck.reference_edges(8)
-    late = loopdeck.reference_edges(8, late_from=3, late=1e-9)
-    assert late[:3] == plain[:3]
-    assert all(abs((b - a) - 1e-9) < 1e-18 for a, b in zip(plain[3:], late[3:]))
-    assert abs(plain[1] - plain[0] - 20e-9) < 1e-18
 
 
 def test_reference_source_has_100_ps_edges_and_half_duty():
@@ -66,3 +58,72 @@ def test_tables_equal_the_encoder_for_every_code(tmp_path):
 
 def test_bus_is_msb_first():
     assert loopdeck.bus("q", 3) == ["q2", "q1", "q0"]
+
+
+def test_burst_edges_get_half_their_gap():
+    line = loopdeck.reference_source([5e-9, 9e-9, 29e-9], 1.2)[0]
+    numbers = [float(word) for word in line.split("PWL(")[1].rstrip(")").split()]
+    times, levels = numbers[0::2], numbers[1::2]
+    falls = [times[i] for i in range(1, len(times)) if levels[i - 1] == 1.2 and levels[i] == 1.2]
+    assert falls == pytest.approx([7e-9, 19e-9, 39e-9], abs=1e-15)
+
+
+def test_edges_closer_than_two_transitions_fail():
+    with pytest.raises(loopdeck.SimulationError):
+        loopdeck.reference_source([5e-9, 5.2e-9], 1.2)
+
+
+def test_q_groups_put_the_short_group_on_top(monkeypatch):
+    monkeypatch.setattr(loopdeck, "TAPS", 180)
+    assert loopdeck.q_groups() == [("q5", 20), ("q4", 32), ("q3", 32), ("q2", 32), ("q1", 32), ("q0", 32)]
+    monkeypatch.setattr(loopdeck, "TAPS", 128)
+    assert [width for _, width in loopdeck.q_groups()] == [32, 32, 32, 32]
+
+
+def test_code_load_scales_every_register():
+    writes = dict(loopdeck.code_load(12, 5, 100.375, 0.0125, 52.25))
+    assert writes[loopdeck.NDIV] == 12
+    assert writes[loopdeck.COARSE] == 5
+    assert writes[loopdeck.FINE] == 100 * 4096 + 1536
+    assert writes[loopdeck.KDCO] == round(0.0125 * 2 ** 20)
+    assert writes[loopdeck.TV] == 52 * 256 + 64
+    assert writes[loopdeck.CTRL] & loopdeck.LOAD and writes[loopdeck.CTRL] & loopdeck.STANDBY
+    # NDIV comes first, because an NDIV write clears the calibration-valid flag
+    assert loopdeck.code_load(12, 5, 100.375, 0.0125, 52.25)[0][0] == loopdeck.NDIV
+    assert loopdeck.code_load(12, 5, 100.375, 0.0125, 52.25)[-1][0] == loopdeck.CTRL
+
+
+@pytest.mark.parametrize("fine, kdco, tv", [(256.0, 0.01, 50), (-1, 0.01, 50), (100, 0.0, 50), (100, 0.07, 50),
+                                            (100, 0.01, 300)])
+def test_code_load_refuses_values_outside_the_registers(fine, kdco, tv):
+    with pytest.raises(loopdeck.SimulationError):
+        loopdeck.code_load(12, 5, fine, kdco, tv)
+
+
+def test_write_lines_name_their_edges():
+    text = loopdeck.write_lines({3: (loopdeck.FINE, 409600), 0: (loopdeck.NDIV, 12)})
+    lines = text.split("\n")
+    assert lines[0].strip().startswith("8'd0:") and "4'd1" in lines[0] and "32'd12;" in lines[0]
+    assert lines[1].strip().startswith("8'd3:") and "4'd5" in lines[1] and "32'd409600;" in lines[1]
+    with pytest.raises(loopdeck.SimulationError):
+        loopdeck.write_lines({300: (0, 1)})
+
+
+def test_schedule_bursts_the_writes_then_runs_at_the_reference_rate():
+    schedule = loop.Schedule(12, 5, 100.5, 0.0125, 52.0, running=4, late_from=None)
+    load = loopdeck.code_load(12, 5, 100.5, 0.0125, 52.0)
+    assert schedule.wake == len(load) + loop.FACTOR_EDGES and schedule.k0 == schedule.wake + 1
+    assert [schedule.writes[index] for index in range(len(load))] == load
+    assert schedule.writes[schedule.wake] == (loopdeck.CTRL, loopdeck.DITHER)
+    gaps = [b - a for a, b in zip(schedule.edges, schedule.edges[1:])]
+    assert gaps[:schedule.k0] == pytest.approx([loop.CONFIG_PERIOD] * schedule.k0, abs=1e-15)
+    assert gaps[schedule.k0:] == pytest.approx([20e-9] * 4, abs=1e-15)
+    assert len(schedule.edges) == schedule.k0 + 5
+
+
+def test_schedule_moves_every_edge_from_the_step_on():
+    plain = loop.Schedule(12, 5, 100.5, 0.0125, 52.0, running=6)
+    late = loop.Schedule(12, 5, 100.5, 0.0125, 52.0, running=6, late_from=plain.k0 + 2, late=1e-9)
+    shift = [b - a for a, b in zip(plain.edges, late.edges)]
+    assert shift[:plain.k0 + 2] == pytest.approx([0.0] * (plain.k0 + 2), abs=1e-18)
+    assert shift[plain.k0 + 2:] == pytest.approx([1e-9] * (len(shift) - plain.k0 - 2), abs=1e-18)

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH_FOLDER = ROOT / "tests" / "rtl"
-BENCHES = ["tb_tdc_decoder", "tb_sigma_delta", "tb_code_encoder", "tb_ctrl_loop", "tb_ctrl_reset"]
+BENCHES = ["tb_tdc_decoder", "tb_sigma_delta", "tb_code_encoder", "tb_ctrl_modes", "tb_ctrl_loop", "tb_ctrl_reset"]
 
 
 def tool(name):
@@ -28,8 +28,8 @@ def compile_design(top, extra, output):
 
 def test_sources_present():
     names = {path.stem for path in SOURCES}
-    assert {"ctrl", "tdc_decoder", "phase_detector", "pi_filter", "sigma_delta", "code_encoder",
-            "dither_prbs"} <= names
+    assert {"ctrl", "control_registers", "clock_gate", "tdc_decoder", "phase_detector", "period_estimator",
+            "reciprocal", "pi_filter", "sigma_delta", "code_encoder", "dither_prbs"} <= names
 
 
 def test_ctrl_compiles(tmp_path):

@@ -1,5 +1,6 @@
 """DCO bench: range, overlap and monotonicity from single-edge delays through the open ring."""
 
+import re
 import sys
 
 import numpy as np
@@ -34,6 +35,18 @@ SELECT_LAG = 150e-12
 SELECT_SETTLE = 500e-12
 BOUNDARY = 1e-9
 LEADS = 2
+
+
+def _simulate(deck, setting, name):
+    """Run one deck and log its CPU seconds and accepted time points. Returns (log, CPU seconds)."""
+    log, seconds = spice.run(deck, setting.folder, name)
+    rows = re.search(r"^No\. of Data Rows\s*:\s*(\d+)", log, re.M)
+    if not rows:
+        raise spice.SimulationError(f"{name}: ngspice printed no count of accepted points")
+    stop = re.search(r"^\.tran\s+\S+\s+(\S+)", deck, re.M)[1]
+    print(f"{name}: {seconds:.1f} s CPU, {rows[1]} accepted points, {float(stop) * 1e9:.1f} ns",
+          file=sys.stderr, flush=True)
+    return log, seconds
 
 
 def _levels(k, f):
@@ -151,7 +164,7 @@ def _open_ring(setting, name, slots, stop, taps=()):
                             f"targ v(xcore.p{slot.k}) val={half:g} {targ}=1 td={start:.6g}")
     deck.append(".end")
 
-    log, seconds = spice.run("\n".join(deck) + "\n", setting.folder, name)
+    log, seconds = _simulate("\n".join(deck) + "\n", setting, name)
     values = spice.measures(log)
 
     def value(key, index, slot):
@@ -350,7 +363,7 @@ def ring_period(setting, k, f, estimate=None, options="", max_step=MAX_STEP):
              f".meas tran period trig v(ckv) val={vdd / 2:g} rise=2 targ v(ckv) val={vdd / 2:g} rise=3",
              f".meas tran ckv_rise trig v(ckv) val={0.1 * vdd:g} rise=2 targ v(ckv) val={0.9 * vdd:g} rise=2",
              ".end"]
-    log, seconds = spice.run("\n".join(deck) + "\n", setting.folder, name)
+    log, seconds = _simulate("\n".join(deck) + "\n", setting, name)
     values = spice.measures(log)
     if "period" not in values or "ckv_rise" not in values:
         raise spice.SimulationError(f"{name}: period or ckv_rise missing from the log")
@@ -381,42 +394,50 @@ def main():
     setting.folder.mkdir(parents=True, exist_ok=True)
     cpu = 0.0
 
-    # Range from the ring itself
-    fastest = ring_period(setting, 0, 0)
-    cpu += ring_period.cpu_s
-    slowest = ring_period(setting, COARSE_CODES - 1, FINE_CODES - 1)
-    cpu += ring_period.cpu_s
+    # A mismatch sample is read for step_min_ps alone, so it runs no ring. Its pilot takes the bounds that hold
+    # at every corner, and its pulses follow the open-ring period at K = 0, F = 0 in place of the ring's.
+    sample = bool(setting.seed)
+    corners = [(0, 0), (0, FINE_CODES - 1), (COARSE_CODES - 1, FINE_CODES - 1), (COARSE_CODES - 1, 0)]
+    if sample:
+        bounds = [_default_bound(k) for k, _ in corners]
+    else:
+        fastest = ring_period(setting, 0, 0)
+        cpu += ring_period.cpu_s
+        slowest = ring_period(setting, COARSE_CODES - 1, FINE_CODES - 1)
+        cpu += ring_period.cpu_s
+        step = (slowest - fastest) / (COARSE_CODES + 1)
+        bounds = [0.8 * (fastest + k * step + (2 * step if f else 0)) for k, f in corners]
 
     # Edge delays at the corners of the code space, each edge bounded by its ring period
-    corners = [(0, 0), (0, FINE_CODES - 1), (COARSE_CODES - 1, FINE_CODES - 1), (COARSE_CODES - 1, 0)]
-    step = (slowest - fastest) / (COARSE_CODES + 1)
-    bounds = [0.8 * (fastest + k * step + (2 * step if f else 0)) for k, f in corners]
     rows, seconds = _pilot(setting, "dco_pilot", corners, bounds)
     cpu += seconds
     pilot = {code: row for code, row in zip(corners, rows)}
+    shortest = rows[0]["rise"] + rows[0]["fall"] if sample else fastest
 
     # Coarse steps, then every fine step at the code the band search picks
-    rows_by_f, seconds = _coarse_runs(setting, "dco_coarse", COARSE_FINE_CODES, pilot, fastest)
+    rows_by_f, seconds = _coarse_runs(setting, "dco_coarse", COARSE_FINE_CODES, pilot, shortest)
     cpu += seconds
     coarse = {f: _periods(rows) for f, rows in rows_by_f.items()}
     k = calibration_code(coarse[0], coarse[FINE_CODES - 1])
-    rows, seconds = _fine_run(setting, "dco_fine", k, _table(rows_by_f, [k]), fastest)
+    rows, seconds = _fine_run(setting, "dco_fine", k, _table(rows_by_f, [k]), shortest)
     cpu += seconds
     fine = _periods(rows)
 
     step = min(measure.step_min(periods) for periods in [fine, *coarse.values()])
-    overlap = measure.overlap_pct(coarse[0], coarse[FINE_CODES - 1])
 
     with open(setting.folder / "dco_periods.txt", "w") as table:
-        table.write(f"# {setting.corner}, periods in ps, fine sweep at K = {k}\n")
+        run = f"{setting.corner} sample {setting.seed}" if sample else setting.corner
+        table.write(f"# {run}, periods in ps, fine sweep at K = {k}\n")
         for f, periods in coarse.items():
             table.write(f"coarse_f{f} " + " ".join(f"{p * 1e12:.3f}" for p in periods) + "\n")
         table.write(f"fine_k{k} " + " ".join(f"{p * 1e12:.3f}" for p in fine) + "\n")
-        table.write(f"ring_k0_f0 {fastest * 1e12:.3f}\nring_k15_f255 {slowest * 1e12:.3f}\n")
+        if not sample:
+            table.write(f"ring_k0_f0 {fastest * 1e12:.3f}\nring_k15_f255 {slowest * 1e12:.3f}\n")
 
-    print(f"fmax_mhz = {1e-6 / fastest:.2f}")
-    print(f"fmin_mhz = {1e-6 / slowest:.2f}")
-    print(f"overlap_pct = {overlap:.2f}")
+    if not sample:
+        print(f"fmax_mhz = {1e-6 / fastest:.2f}")
+        print(f"fmin_mhz = {1e-6 / slowest:.2f}")
+        print(f"overlap_pct = {measure.overlap_pct(coarse[0], coarse[FINE_CODES - 1]):.2f}")
     print(f"step_min_ps = {step * 1e12:.4f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

@@ -1,5 +1,5 @@
-"""Closed-loop bench: presets from the corner's own block runs and the loop deck, then the settling run and
-the transistor run."""
+"""Closed-loop bench on transistors: retained codes measured on the loop deck, then the lock run, or with the
+argument relock the relock run."""
 
 import sys
 import time
@@ -7,38 +7,44 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from .. import measure, waves
+from .. import logic_power, measure, supply, waves
 from ..spice import ROOT, SimulationError, run
-from . import behavioural, dco, loopdeck
+from . import dco, loopdeck
 from .common import Setting
-from .loopdeck import REFERENCE_PERIOD, bus
+from .loopdeck import CTRL, DITHER, FINE, OPEN_LOOP, REFERENCE_PERIOD, TAPS, bus
 
 N = 12
 KP, KI = 0.165, 2.5e-3
 BAND_SEARCH_CODE = 21
 FINE_CODES = 256
-TAPS = 128
-TARGET = REFERENCE_PERIOD / N
 
-# transistor run: start in lock, then 8 cycles of lock
-TRANSISTOR_CYCLES = 9
+# Register writes up to the wake come on a burst of reference edges CONFIG_PERIOD apart, because the ring
+# is stopped and the divider in reset then, and a static reference cycle still costs a quarter of a running
+# one at the 33 ps step limit. From the wake edge k0 on the reference runs at 50 MHz.
+CONFIG_PERIOD = 2e-9
+# The logic derives its 1/KDCO and 1/TV factors within this many edges of the load write.
+FACTOR_EDGES = 8
+
+# lock run: wake with the retained codes, then 8 cycles of lock
 LOCK_WINDOW = range(1, 9)
 
-# settling run: 1 ns late from reference edge STEP_EDGE on
-SETTLING_CYCLES = 18
-STEP_EDGE = 3
+# relock run: standby, wake, every reference edge from k0 + STEP_EDGE 1 ns late, WINDOW cycles past the step
+STEP_EDGE = 2
 STEP = 1e-9
-SETTLING_STEP = 50e-12
+WINDOW = 16
+# The run goes on past the window until the lock flag rises, but never beyond the row's limit.
+RELOCK_LIMIT = 32
+# fine codes either side of the retained one in the model's table
+MODEL_WINDOW = 10
 
-# Code run on the loop deck: the FINE register holds one code from reference edge 0 and a second one from
-# edge 1. The loop takes its first sample at edge 2, so both codes act open-loop. Each code is timed over N
-# periods, a whole divider cycle, because the divider's load on CKV changes with its state and moves single
-# periods by up to 2 ps. Edge 1 comes as soon as the first code has had its N periods.
+# Code run on the loop deck: the logic holds the fine code open loop at one code from the wake edge k0 and
+# at a second one from edge k0 + 1. Each code is timed over N periods, a whole divider cycle, because the
+# divider's load on CKV changes with its state and moves single periods by up to 2 ps. Edge k0 + 1 comes as
+# soon as the first code has had its N periods.
 CODE_SPAN = 4
 CODE_RUNS = 2
 CODE_START = 2e-9
 CODE_SETTLE = 1e-9
-CODE_EDGE = CODE_START + (N + 1) * TARGET
 
 # Loop decks. A looser relative tolerance took a quarter of the Newton iterations out with the same edges,
 # and a 33 ps step limit 7 % more. KLU comes with every deck's header. XSPICE lowers the truncation
@@ -47,8 +53,12 @@ LOOP_STEP = 33e-12
 TOLERANCE = "reltol=3e-3"
 TRUNCATION = 7
 
-CLOCKGEN_PORTS = ["fref", "dith", "run", *bus("sel", 4)[::-1], *bus("en", 16)[::-1], *bus("dcv", 128)[::-1],
-                  *bus("itp", 128)[::-1], *bus("n", 4)[::-1], *bus("q", 128)[::-1], *bus("cnt", 7)[::-1],
+# The logic's own supply node, and the delay from FREF to FREF_B through the receiver, about two inverters.
+LOGIC_SUPPLY = "vdd_logic"
+RECEIVER_DELAY = 0.1e-9
+
+CLOCKGEN_PORTS = ["fref", "dith", "run", "out_en", *bus("sel", 4)[::-1], *bus("en", 16)[::-1], *bus("dcv", 128)[::-1],
+                  *bus("itp", 128)[::-1], *bus("n", 4)[::-1], *bus("q", TAPS)[::-1], *bus("cnt", 7)[::-1],
                   "div_out", "ckr", "fref_b", "ckv", "clk_out", "vdd_pll", "0"]
 
 
@@ -69,8 +79,9 @@ class Costs:
         return sum(self.seconds.values())
 
 
-def ring_estimate(setting, costs):
-    """Coarse code for N = 12 and a first fine code, from closed-ring periods of the DCO alone.
+
+def ring_estimate(setting, costs, target):
+    """Coarse code for the target period and a first fine code, from closed-ring periods of the DCO alone.
 
     The coarse code is the one a band search at F = 21 lands on. The fine code comes from two secant steps
     on ring periods at that coarse code, because the fine characteristic is curved.
@@ -85,17 +96,17 @@ def ring_estimate(setting, costs):
 
     low, high = BAND_SEARCH_CODE, FINE_CODES - 1 - BAND_SEARCH_CODE
     ends = [period(k, low) for k in (0, 15)]
-    if not ends[0] <= TARGET < ends[1]:
-        raise SimulationError(f"{TARGET * 1e9:.4f} ns lies outside the coarse range at F = {low}: "
+    if not ends[0] <= target < ends[1]:
+        raise SimulationError(f"{target * 1e9:.4f} ns lies outside the coarse range at F = {low}: "
                               f"{ends[0] * 1e9:.4f} to {ends[1] * 1e9:.4f} ns")
-    k = int(np.clip((TARGET - ends[0]) // ((ends[1] - ends[0]) / 15), 0, 14))
-    while k > 0 and period(k, low) > TARGET:
+    k = int(np.clip((target - ends[0]) // ((ends[1] - ends[0]) / 15), 0, 14))
+    while k > 0 and period(k, low) > target:
         k -= 1
-    while k < 15 and period(k + 1, low) <= TARGET:
+    while k < 15 and period(k + 1, low) <= target:
         k += 1
 
     last = low
-    code = int(np.clip(round(low + (TARGET - period(k, low)) / ((period(k, high) - period(k, low)) / (high - low))),
+    code = int(np.clip(round(low + (target - period(k, low)) / ((period(k, high) - period(k, low)) / (high - low))),
                        0, FINE_CODES - 1))
     for _ in range(2):
         if code == last:
@@ -103,30 +114,60 @@ def ring_estimate(setting, costs):
         slope = (period(k, code) - period(k, last)) / (code - last)
         if slope <= 0:
             raise SimulationError(f"the ring period falls with the fine code at K = {k} between F = {last} and {code}")
-        last, code = code, int(np.clip(round(code + (TARGET - period(k, code)) / slope), 0, FINE_CODES - 1))
+        last, code = code, int(np.clip(round(code + (target - period(k, code)) / slope), 0, FINE_CODES - 1))
     return k, code, len(periods)
 
 
-def configuration(k, fine, kdco, tap):
-    """Register values of a run; fine is one code, or the two codes of a code run."""
-    tv = TARGET / tap
-    return {"run_en": 1, "ndiv": N, "preset_k": k, "fine": fine, "kp": round(KP * 2 ** 12), "ki": round(KI * 2 ** 16),
-            "norm": min(round(2 ** 6 / kdco), 2 ** 16 - 1), "tv_inv": round(2 ** 16 / tv), "dither_en": 1}
+class Schedule:
+    """Reference edges and register writes of one run.
+
+    The code-load writes, the wake write (on edge `wake`) and RUN's rise on edge k0 = wake + 1 come on the
+    burst edges, and `running` edges REFERENCE_PERIOD apart follow k0. Edges from index `late_from` on
+    come `late` seconds late.
+    """
+
+    def __init__(self, n, k, fine, kdco, tv, running, mode=0, late_from=None, late=0.0):
+        load = loopdeck.code_load(n, k, fine, kdco, tv)
+        self.writes = dict(enumerate(load))
+        self.wake = len(load) + FACTOR_EDGES
+        self.k0 = self.wake + 1
+        self.writes[self.wake] = (CTRL, DITHER | mode)
+        burst = [loopdeck.REFERENCE_START + index * CONFIG_PERIOD for index in range(self.k0)]
+        first = burst[-1] + CONFIG_PERIOD
+        self.edges = burst + [first + index * REFERENCE_PERIOD for index in range(running + 1)]
+        if late_from is not None:
+            self.edges = [edge + (late if index >= late_from else 0.0) for index, edge in enumerate(self.edges)]
+
+    def retime(self, index, time):
+        """Move edge index and every later edge so that edge index comes at time."""
+        shift = time - self.edges[index]
+        self.edges = self.edges[:index] + [edge + shift for edge in self.edges[index:]]
 
 
-def supplies_and_reset(vdd):
-    # The supply node is not named vdd: ngspice 45 can swap a node named like a parameter for its value
-    # far along a long instance line.
-    return ["Vdd vdd_pll 0 {vdd}", *loopdeck.reset_source(vdd)]
+def supplies_and_reset(vdd, logic=None, edges=()):
+    """The IP's supply network and the logic's reset. The logic, where its synthesis is given, has its own
+    pad and network and draws its FREF_B-synchronous current there: on the IP's supply its 80 pC a cycle
+    would pull vdd_pll down by about 170 mV after every reference edge (see the note on the supply network)."""
+    lines = [*supply.network_lines(vdd), *loopdeck.reset_source(vdd)]
+    if logic is not None:
+        lines += [*supply.network_lines(vdd, LOGIC_SUPPLY, "logic"),
+                  *logic_power.current_lines(logic, edges, node=LOGIC_SUPPLY, delay=RECEIVER_DELAY)]
+    return lines
 
 
-def simulate(setting, name, lines, stop, probes, max_step):
-    """Run a loop deck, write the probes with wrdata, and return the waveforms with CPU time and points."""
+def simulate(setting, name, lines, stop, probes, max_step, stop_when=None):
+    """Run a loop deck, write the probes with wrdata, and return the waveforms with CPU time and points.
+
+    stop_when, a node, ends the run early once its voltage passes half the supply."""
     data = setting.folder / f"{name}.dat"
-    # Source stepping alone finds the operating point in a fifth of the time that gmin stepping wastes first.
-    control = [f".option {TOLERANCE} gminsteps=0", ".control", f"set xtrtol={TRUNCATION}", "set wr_singlescale",
-               "set wr_vecnames", "option numdgt=12", f"tran {max_step} {stop:.6e} 0 {max_step}",
-               f"wrdata {data.name} {' '.join(probes)}", "print length(time)", "rusage totiter", ".endc", ".end"]
+    # Source stepping fails on the 180-tap deck and its transient fallback never converges, while dynamic
+    # gmin stepping finds the operating point in well under a minute.
+    control = [f".option {TOLERANCE}", ".control", f"set xtrtol={TRUNCATION}", "set wr_singlescale",
+               "set wr_vecnames", "option numdgt=12"]
+    if stop_when:
+        control.append(f"stop when v({stop_when}) > {setting.vdd / 2:g}")
+    control += [f"tran {max_step} {stop:.6e} 0 {max_step}", f"wrdata {data.name} {' '.join(probes)}",
+                "print length(time)", "rusage totiter", ".endc", ".end"]
     started = time.time()
     text, cpu = run("\n".join(lines + control), setting.folder, name)
     points = [line.split("=")[1] for line in text.split("\n") if line.startswith("length(time)")]
@@ -136,60 +177,68 @@ def simulate(setting, name, lines, stop, probes, max_step):
     return waves.read_wrdata(data), cpu, int(float(points[0]))
 
 
-def loop_deck(setting, title, edges, config, name):
+def loop_deck(setting, title, schedule, ndiv, name, logic=None):
     """Every block on transistors, with the logic between them."""
     vdd = setting.vdd
     return [setting.preamble(title).rstrip(),
-            f".include {ROOT}/spice/dco.sp", f".include {ROOT}/spice/clockgen.sp", *supplies_and_reset(vdd),
-            *loopdeck.reference_source(edges, vdd),
+            f".include {ROOT}/spice/dco.sp", f".include {ROOT}/spice/clockgen.sp",
+            *supplies_and_reset(vdd, logic, schedule.edges),
+            *loopdeck.reference_source(schedule.edges, vdd),
             f"Xpll {' '.join(CLOCKGEN_PORTS)} clockgen", "Cload clk_out 0 200f", *loopdeck.q_loads(),
-            *loopdeck.control_logic(setting.folder, vdd, config, name)]
+            *loopdeck.control_logic(setting.folder, vdd, schedule.writes, ndiv, name)]
 
 
-def code_run(setting, k, codes, index):
-    """CKV periods at two fine codes and the TDC tap, on the loop deck with the loop still open."""
-    edges = [loopdeck.REFERENCE_START, loopdeck.REFERENCE_START + CODE_EDGE]
-    # The gain and tap registers take no part while the loop is open, so any value in range serves.
-    config = configuration(k, codes, 0.01, 30e-12)
-    lines = loop_deck(setting, f"clockgen code run at K = {k}, F = {codes[0]} and {codes[1]}", edges, config,
-                      f"code_cosim{index}")
-    probes = ["v(fref)", "v(ckv)", "v(xpll.xtdc.t0)", "v(xpll.xtdc.t127)"]
-    stop = edges[1] + CODE_SETTLE + (N + 1.5) * TARGET
-    data, cpu, points = simulate(setting, f"loop_code{index}", lines, stop, probes, LOOP_STEP)
+def code_run(setting, n, k, codes, tap, index):
+    """CKV periods at two fine codes and the TDC tap, on the loop deck with the loop open."""
+    target = REFERENCE_PERIOD / n
+    # The gain and period registers take no part while the loop is open, so rough values serve.
+    schedule = Schedule(n, k, codes[0], n * 1.5e-12 / target, target / tap, 1, mode=OPEN_LOOP)
+    schedule.writes[schedule.k0] = (FINE, round(codes[1] * 2 ** loopdeck.FINE_FRACTION))
+    schedule.retime(schedule.k0 + 1, schedule.edges[schedule.k0] + CODE_START + (n + 1) * target)
+    name = f"loop_code_n{n}_{index}"
+    lines = loop_deck(setting, f"clockgen code run at N = {n}, K = {k}, F = {codes[0]} and {codes[1]}", schedule,
+                      n, f"code_cosim_n{n}_{index}")
+    probes = ["v(fref)", "v(ckv)", "v(xpll.xtdc.t0)", f"v(xpll.xtdc.t{TAPS - 1})"]
+    stop = schedule.edges[schedule.k0 + 1] + CODE_SETTLE + (n + 1.5) * target
+    data, cpu, points = simulate(setting, name, lines, stop, probes, LOOP_STEP)
 
     level = setting.vdd / 2
     fref = measure.crossings(data["time"], data["v(fref)"], level, "rise")
     ckv = measure.crossings(data["time"], data["v(ckv)"], level, "rise")
-    if len(fref) < 2:
-        raise SimulationError(f"loop_code{index}: {len(fref)} reference edges, 2 expected")
-    first = measure.mean_period(ckv, fref[0] + CODE_START, N)
-    second = measure.mean_period(ckv, fref[1] + CODE_SETTLE, N)
-    # The code registers take the second code on reference edge 1, so the first periods must end before it.
-    if ckv[np.searchsorted(ckv, fref[0] + CODE_START) + N] > fref[1]:
-        raise SimulationError(f"loop_code{index}: the periods of the first code run past reference edge 1")
+    if len(fref) != len(schedule.edges):
+        raise SimulationError(f"{name}: {len(fref)} reference edges, {len(schedule.edges)} expected")
+    wake, switch = fref[schedule.k0], fref[schedule.k0 + 1]
+    first = measure.mean_period(ckv, wake + CODE_START, n)
+    second = measure.mean_period(ckv, switch + CODE_SETTLE, n)
+    # The codes take the second code on edge k0 + 1, so the first periods must end before it.
+    if ckv[np.searchsorted(ckv, wake + CODE_START) + n] > switch:
+        raise SimulationError(f"{name}: the periods of the first code run past reference edge k0 + 1")
     tap = measure.line_delay(measure.crossings(data["time"], data["v(xpll.xtdc.t0)"], level, "fall"),
-                             measure.crossings(data["time"], data["v(xpll.xtdc.t127)"], level, "rise"), TAPS - 1)
+                             measure.crossings(data["time"], data[f"v(xpll.xtdc.t{TAPS - 1})"], level, "rise"), TAPS - 1)
     return (first, second), tap, cpu, points
 
 
-def retained_code(setting, k, estimate, costs):
-    """Fine code with its fraction for N x FREF on the loop deck, and the mean fine step around it.
+def retained_code(setting, n, k, estimate, costs):
+    """Fine code with its fraction for N x FREF on the loop deck, the mean fine step around it and the tap.
 
     Each code run holds two codes CODE_SPAN apart. The code comes from the neighbouring measured codes whose
     periods bracket the target. Where none do, the next run is centred on the code extrapolated from the
     outermost pair, which is then the answer if the runs are used up.
     """
+    target = REFERENCE_PERIOD / n
     measured = {}
     centre = estimate
+    tap = 30e-12
     for index in range(CODE_RUNS):
         low = int(np.clip(centre - CODE_SPAN // 2, 0, FINE_CODES - 1 - CODE_SPAN))
         codes = (low, low + CODE_SPAN)
-        periods, tap, cpu, points = code_run(setting, k, codes, index)
+        periods, tap, cpu, points = code_run(setting, n, k, codes, tap, index)
         costs.add("code", cpu)
+        log(f"code run N = {n}, {index}: {cpu:.0f} s CPU, {points} accepted points")
         measured.update(zip(codes, periods))
-        code, bracketed = measure.code_for_period(list(measured), list(measured.values()), TARGET)
-        log(f"code run {index}: F = {codes[0]} and {codes[1]} give {periods[0] * 1e12:.3f} and "
-            f"{periods[1] * 1e12:.3f} ps, so F = {code:.3f} for {TARGET * 1e12:.3f} ps"
+        code, bracketed = measure.code_for_period(list(measured), list(measured.values()), target)
+        log(f"code run N = {n}, {index}: F = {codes[0]} and {codes[1]} give {periods[0] * 1e12:.3f} and "
+            f"{periods[1] * 1e12:.3f} ps, so F = {code:.3f} for {target * 1e12:.3f} ps"
             f"{'' if bracketed else ', outside the measured codes'}")
         if bracketed:
             break
@@ -199,126 +248,243 @@ def retained_code(setting, k, estimate, costs):
 
     # The loop moves F over a few codes around the retained one, so its gain is the mean step there.
     step = measure.mean_step(list(measured), list(measured.values()))
-    return {"k": k, "f": code, "step": step, "tap": tap, "code_runs": index + 1, "bracketed": bracketed}
+    kdco = n * step / target
+    return {"n": n, "k": k, "f": code, "step": step, "kdco": kdco, "tap": tap, "tv": target / tap,
+            "codes": sorted(measured), "code_runs": index + 1, "bracketed": bracketed}
 
 
-def transistor_run(setting, config):
-    """Every block on transistors, started in lock from the retained codes."""
-    edges = loopdeck.reference_edges(TRANSISTOR_CYCLES + 1)
-    lines = loop_deck(setting, "clockgen closed loop on transistors", edges, config, "ctrl_cosim")
-    probes = ["v(fref)", "v(ckv)", "v(ckr)", "v(clk_out)", *(f"v(cnt{i})" for i in range(7)), "i(Vdd)"]
+PROBES = ["v(fref)", "v(ckv)", "v(ckr)", "v(clk_out)", "v(lock)", *(f"v(cnt{i})" for i in range(7)), "i(Vdd)",
+          "i(Vlogic)"]
+
+
+def lock_run(setting, preset, logic):
+    """Wake from calibrated standby with the retained codes and no phase error."""
+    schedule = Schedule(N, preset["k"], preset["f"], preset["kdco"], preset["tv"], LOCK_WINDOW.stop)
+    lines = loop_deck(setting, "clockgen lock run on transistors", schedule, N, "lock_cosim", logic)
     # The last window edge plus one reference period must lie inside the run, crossing delay included.
-    stop = edges[-1] + 1.5e-9
-    return simulate(setting, "loop_transistor", lines, stop, probes, LOOP_STEP)
+    stop = schedule.edges[-1] + 1.5e-9
+    return simulate(setting, "loop_lock", lines, stop, PROBES, LOOP_STEP), schedule
 
 
-def settling_run(setting, config, periods):
-    """Behavioural DCO and divider fitted at this corner, the other blocks on transistors; a 1 ns reference step."""
-    vdd = setting.vdd
-    edges = loopdeck.reference_edges(SETTLING_CYCLES + 1, late_from=STEP_EDGE, late=STEP)
-    lines = [setting.preamble("clockgen settling run, behavioural DCO and divider").rstrip(),
-             *supplies_and_reset(vdd), *loopdeck.reference_source(edges, vdd),
-             f"Xtdc fref dith ckr {' '.join(f'q{i}' for i in range(128))} fref_b vdd_pll 0 tdc",
-             "Xretime fref_b ckv ckr vdd_pll 0 retime", "Xoutbuf ckv clk_out vdd_pll 0 outbuf", "Cload clk_out 0 200f",
-             *loopdeck.q_loads(), *behavioural.instance(setting.folder, periods, config, vdd)]
-    probes = ["v(fref)", "v(ckv)", "v(clk_out)"]
-    # A clock edge must follow the last reference edge, output buffer delay included.
-    return simulate(setting, "loop_settling", lines, edges[-1] + 1.5e-9, probes, SETTLING_STEP), edges
+def relock_run(setting, preset, logic):
+    """Wake from standby with the retained codes, every reference edge from k0 + STEP_EDGE 1 ns late."""
+    probe = Schedule(N, preset["k"], preset["f"], preset["kdco"], preset["tv"], 0)
+    k0 = probe.k0
+    schedule = Schedule(N, preset["k"], preset["f"], preset["kdco"], preset["tv"], RELOCK_LIMIT + 1,
+                        late_from=k0 + STEP_EDGE, late=STEP)
+    # A bench-only marker rises once the window is over, so the run stops at the window's end or at the lock
+    # flag, whichever is later, and at the row's limit at the latest.
+    # The last window edge needs a CKV edge after it, which can come up to a period and a half later.
+    window_end = schedule.edges[k0 + STEP_EDGE + WINDOW] + 1.5 * REFERENCE_PERIOD / N + 0.5e-9
+    lines = loop_deck(setting, "clockgen relock run on transistors", schedule, N, "relock_cosim", logic)
+    lines += [f"Vwindow window 0 PWL(0 0 {window_end:.6e} 0 {window_end + 1e-12:.6e} 1)",
+              "Bdone done 0 V = v(window) * v(lock)"]
+    stop = schedule.edges[k0 + RELOCK_LIMIT] + 1.5e-9
+    return simulate(setting, "loop_relock", lines, stop, PROBES, LOOP_STEP, stop_when="done"), schedule
 
 
-def lock_figures(data, setting, window_edges):
-    level = setting.vdd / 2
+def edges_of(data, setting, name):
+    return measure.crossings(data["time"], data[f"v({name})"], setting.vdd / 2, "rise")
+
+
+def count_check(data, setting, start, stop):
+    """Captured counts against the CKV edges between start and stop: the number of disagreements."""
     time_axis = data["time"]
-    fref = measure.crossings(time_axis, data["v(fref)"], level, "rise")
-    clk = measure.crossings(time_axis, data["v(clk_out)"], level, "rise")
-    window = fref[window_edges.start:window_edges.stop]
+    level = setting.vdd / 2
+    ckv = edges_of(data, setting, "ckv")
+    ckr = edges_of(data, setting, "ckr")
+    ckr = ckr[(ckr > start) & (ckr < stop)]
+    counts = []
+    for edge in ckr:
+        sample = np.searchsorted(time_axis, edge)
+        word = sum(int(data[f"v(cnt{i})"][sample] > level) << i for i in range(7))
+        counts.append(measure.decode_count(word, N))
+    return measure.count_errors(ckv, ckr, counts, N), len(ckr)
+
+
+def lock_figures(data, setting, schedule):
+    time_axis = data["time"]
+    fref = edges_of(data, setting, "fref")
+    clk = edges_of(data, setting, "clk_out")
+    if len(fref) != len(schedule.edges):
+        raise SimulationError(f"lock run: {len(fref)} reference edges, {len(schedule.edges)} expected")
+    window = fref[schedule.k0 + LOCK_WINDOW.start:schedule.k0 + LOCK_WINDOW.stop]
     lock_error = measure.lock_error_ps(window, clk, N, cycles=len(window))
 
     # The spur record reaches a little past both ends, so that it spans eight whole reference cycles.
     start, stop = window[0], window[-1] + REFERENCE_PERIOD
     inside = (time_axis >= start - 0.2e-9) & (time_axis <= stop + 0.2e-9)
     exact = (time_axis >= start) & (time_axis <= stop)
-    power = -np.trapezoid(data["i(Vdd)"][exact], time_axis[exact]) / (time_axis[exact][-1] - time_axis[exact][0]) * setting.vdd
+    span = time_axis[exact][-1] - time_axis[exact][0]
+    power = -np.trapezoid(data["i(Vdd)"][exact], time_axis[exact]) / span * setting.vdd
+    logic = -np.trapezoid(data["i(Vlogic)"][exact], time_axis[exact]) / span * setting.vdd
     spur = measure.spur_dbc(time_axis[inside], data["v(clk_out)"][inside], 1 / REFERENCE_PERIOD, N / REFERENCE_PERIOD)
-
-    ckv = measure.crossings(time_axis, data["v(ckv)"], level, "rise")
-    ckr = measure.crossings(time_axis, data["v(ckr)"], level, "rise")
-    ckr = ckr[(ckr > window[0] - REFERENCE_PERIOD) & (ckr < stop)]
-    counts = []
-    for edge in ckr:
-        sample = np.searchsorted(time_axis, edge + 100e-12)
-        word = sum(int(data[f"v(cnt{i})"][sample] > level) << i for i in range(7))
-        counts.append(measure.decode_count(word, N))
-    errors = measure.count_errors(ckv, ckr, counts, N)
-    return lock_error, power * 1e3, spur, errors
+    errors, captures = count_check(data, setting, fref[schedule.k0], stop)
+    return lock_error, power * 1e3, logic * 1e3, spur, errors, captures
 
 
-def settle_figure(data, setting, edges):
-    level = setting.vdd / 2
-    fref = measure.crossings(data["time"], data["v(fref)"], level, "rise")
-    clk = measure.crossings(data["time"], data["v(clk_out)"], level, "rise")
-    phase = measure.phase_error_ui(fref, clk, N)
+def relock_figures(data, setting, schedule):
+    fref = edges_of(data, setting, "fref")
+    # CLK_OUT starts only once the output enable has passed the buffer's synchronizer, so the response is
+    # taken on CKV, whose delay to CLK_OUT is constant.
+    ckv = edges_of(data, setting, "ckv")
+    k0 = schedule.k0
+    lock = edges_of(data, setting, "lock")
+    lock = lock[lock > fref[k0]]
+    if len(lock) == 0:
+        relock = None
+    else:
+        relock = int(np.searchsorted(fref, lock[0]) - 1 - k0)
+
     # The reference steps late, so the clock first leads by STEP and then follows: its delay is the response.
-    response = STEP - (phase[STEP_EDGE:] - phase[STEP_EDGE - 1]) * TARGET
-    cycles, overshoot = measure.step_response(response, STEP)
-    return cycles, overshoot
-
-
-def main():
-    setting = Setting()
-    costs = Costs()
+    reference = fref[k0 + 1:k0 + STEP_EDGE + WINDOW + 1]
+    phase = measure.phase_error_ui(reference, ckv, N)
+    target = REFERENCE_PERIOD / N
+    response = STEP - (phase[STEP_EDGE - 1:] - phase[STEP_EDGE - 2]) * target
     try:
-        k, estimate, rings = ring_estimate(setting, costs)
+        settle, overshoot = measure.step_response(response, STEP)
+    except ValueError as error:
+        log(f"relock run: no settling time in the window, {error}")
+        settle = overshoot = None
+    errors, captures = count_check(data, setting, fref[k0], fref[k0 + STEP_EDGE + WINDOW])
+    return relock, settle, overshoot, response, errors, captures
+
+
+def model_comparison(setting, preset, settle, overshoot, costs):
+    """Settling and overshoot errors of the transistors against the model's run of the same start, in %.
+
+    The model's table holds the open-ring periods of MODEL_WINDOW codes either side of the retained code,
+    measured as the model bench measures them, and fitted to the loop deck: the retained code gives N x FREF,
+    and the mean step over the code runs' codes equals the one they measured. The open ring runs about 1 %
+    off the loop deck, and its short launch pulses read fine steps low (see the note on the open-ring step
+    error), so only its shape around the code is kept. The logic's KDCO and TV are the ones the run loaded.
+    """
+    from .. import model
+    from . import model as model_bench
+
+    runs = model_bench.Runs(setting.folder)
+    centre = int(round(preset["f"]))
+    codes = range(max(0, centre - MODEL_WINDOW), min(FINE_CODES, centre + MODEL_WINDOW + 1))
+    periods = model_bench.FineRuns(setting, runs).measure(preset["k"], codes, "relock_model_codes")
+    costs.add("model", runs.total())
+    codes, values = zip(*sorted(periods.items()))
+    at_code = np.interp(preset["f"], codes, values)
+    low, high = preset["codes"][0], preset["codes"][-1]
+    open_step = (np.interp(high, codes, values) - np.interp(low, codes, values)) / (high - low)
+    scale = preset["step"] / open_step
+    table = model.DcoTable({preset["k"]: {f: REFERENCE_PERIOD / N + (p - at_code) * scale
+                                          for f, p in zip(codes, values)}}, allow_reversed=True)
+    reference = model.relock_response(table, preset["tap"], N, preset["k"], preset["f"], preset["kdco"],
+                                      preset["tv"], step=STEP, cycles=WINDOW)
+    settle_error = abs(settle - reference.settle_cycles) / reference.settle_cycles * 100
+    overshoot_error = abs(overshoot - reference.overshoot) / reference.overshoot * 100
+    return reference, scale, settle_error, overshoot_error
+
+
+def prepare(setting, costs):
+    """Retained codes for N on the loop deck, and the logic's supply charge from its synthesis."""
+    background = ThreadPoolExecutor(1)
+    try:
+        # The logic's synthesis runs beside the code runs, which do not need it.
+        synthesis = background.submit(logic_power.logic_power, setting.corner, setting.folder)
+        k, estimate, rings = ring_estimate(setting, costs, REFERENCE_PERIOD / N)
         log(f"ring estimate: K = {k}, F = {estimate} from {rings} ring runs")
-        preset = retained_code(setting, k, estimate, costs)
-        kdco = N * preset["step"] / TARGET
-        config = configuration(k, (preset["f"],), kdco, preset["tap"])
+        preset = retained_code(setting, N, k, estimate, costs)
         log(f"retained codes: K = {k}, F = {preset['f']:.3f}, fine step {preset['step'] * 1e12:.3f} ps, "
-            f"KDCO {kdco:.3e} UI/cycle/code, tap {preset['tap'] * 1e12:.2f} ps, config {config}")
-
-        # The behavioural table passes through the target period at the retained code with the local step.
-        table = TARGET + preset["step"] * (np.arange(FINE_CODES) - preset["f"])
-
-        # The two runs share nothing, so they run side by side to halve the bench's wall time.
-        with ThreadPoolExecutor(2) as pool:
-            settling = pool.submit(settling_run, setting, config, table)
-            locked = pool.submit(transistor_run, setting, config)
-            (data, cpu_settle, points_settle), edges = settling.result()
-            try:
-                settle_cycles, overshoot = settle_figure(data, setting, edges)
-            except ValueError as error:
-                log(f"settling run: no settling time, {error}")
-                settle_cycles = overshoot = float("nan")
-            data, cpu_lock, points_lock = locked.result()
-        costs.add("settling", cpu_settle)
-        costs.add("transistor", cpu_lock)
-        lock_error, power, spur, count_errors = lock_figures(data, setting, LOCK_WINDOW)
-    except (SimulationError, ValueError, KeyError) as error:
-        log(f"loop bench failed: {error}")
-        return 1
-
-    print(f"preset_k = {k}")
+            f"KDCO {preset['kdco']:.4e} UI/cycle/code, tap {preset['tap'] * 1e12:.2f} ps, TV {preset['tv']:.2f}")
+        logic = synthesis.result()
+    finally:
+        background.shutdown(cancel_futures=True)
+    log(f"logic: {logic.charge * 1e12:.2f} pC a reference cycle and {logic.leakage * 1e6:.2f} uA of leakage "
+        f"from {logic.liberty.name}")
+    print(f"preset_k = {preset['k']}")
     print(f"preset_f = {preset['f']:.4f}")
     print(f"fine_step_ps = {preset['step'] * 1e12:.4f}")
     print(f"tap_ps = {preset['tap'] * 1e12:.3f}")
-    print(f"settle_cycles = {settle_cycles:.2f}")
-    print(f"settle_overshoot_pct = {overshoot * 100:.2f}")
+    print(f"code_runs = {preset['code_runs']}")
+    return preset, logic
+
+
+def report_costs(costs):
+    for kind, seconds in costs.seconds.items():
+        print(f"{kind}_cpu_s = {seconds:.0f}")
+    print(f"cpu_s = {costs.total():.0f}")
+
+
+def lock_bench(setting, costs):
+    """Lock, spur, power and count figures from the lock run."""
+    preset, logic = prepare(setting, costs)
+    (data, cpu, points), schedule = lock_run(setting, preset, logic)
+    costs.add("lock", cpu)
+    lock_error, power, logic_mw, spur, count_errors, captures = lock_figures(data, setting, schedule)
     print(f"lock_error_ps = {lock_error:.2f}")
-    # power_mw must count every block, and the logic has no synthesized netlist yet, so only the analog
-    # part is printed, under its own name.
+    # power_mw must count the logic from the flow's power report, so the analog part and the logic's
+    # synthesis estimate are printed under their own names.
     print(f"analog_power_mw = {power:.3f}")
+    print(f"logic_estimate_mw = {logic_mw:.3f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"count_errors = {count_errors}")
-    print(f"code_runs = {preset['code_runs']}")
-    print(f"code_bracketed = {int(preset['bracketed'])}")
-    print(f"settling_cpu_s = {cpu_settle:.0f}")
-    print(f"settling_points = {points_settle}")
-    print(f"transistor_cpu_s = {cpu_lock:.0f}")
-    print(f"transistor_points = {points_lock}")
-    for kind in ("ring", "code"):
-        print(f"{kind}_cpu_s = {costs.seconds.get(kind, 0.0):.0f}")
-    print(f"cpu_s = {costs.total():.0f}")
+    print(f"count_captures = {captures}")
+    print(f"lock_points = {points}")
+    report_costs(costs)
+    if count_errors:
+        log(f"loop bench failed: {count_errors} of {captures} captured counts disagree with the CKV edges "
+            "between their CKR edges")
+        return 1
     return 0
+
+
+def relock_bench(setting, costs):
+    """Relock, settling and overshoot from the relock run, against the model's run of the same start."""
+    preset, logic = prepare(setting, costs)
+    (data, cpu, points), schedule = relock_run(setting, preset, logic)
+    costs.add("relock", cpu)
+    relock, settle, overshoot, response, count_errors, captures = relock_figures(data, setting, schedule)
+    if relock is not None:
+        print(f"relock_cycles = {relock}")
+    else:
+        log(f"relock run: the lock flag did not rise within {RELOCK_LIMIT} cycles of the wake")
+    if settle is not None:
+        print(f"settle_cycles = {settle:.2f}")
+        print(f"overshoot_pct = {overshoot * 100:.2f}")
+    print(f"count_errors = {count_errors}")
+    print(f"count_captures = {captures}")
+    print(f"relock_points = {points}")
+
+    status = 0
+    try:
+        if settle is None:
+            raise ValueError("the relock run gave no settling time")
+        reference, scale, settle_error, overshoot_error = model_comparison(setting, preset, settle, overshoot, costs)
+        log(f"model table: open-ring steps scaled by {scale:.4f} to the loop deck's")
+        print(f"model_settle_cycles = {reference.settle_cycles:.2f}")
+        print(f"model_overshoot_pct = {reference.overshoot * 100:.2f}")
+        print(f"settle_error_pct = {settle_error:.1f}")
+        print(f"overshoot_error_pct = {overshoot_error:.1f}")
+    except (ImportError, AttributeError, SimulationError, ValueError) as error:
+        log(f"relock bench failed: no model response to compare with: {error}")
+        status = 1
+    report_costs(costs)
+    if count_errors:
+        log(f"relock bench failed: {count_errors} of {captures} captured counts disagree with the CKV edges "
+            "between their CKR edges")
+        status = 1
+    return status
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    setting = Setting()
+    costs = Costs()
+    bench = relock_bench if argv == ["relock"] else lock_bench
+    if argv not in ([], ["relock"]):
+        log(f"usage: python3 -m clockgen.benches.loop [relock], not {' '.join(argv)}")
+        return 2
+    try:
+        return bench(setting, costs)
+    except (SimulationError, ValueError, KeyError, logic_power.LogicPowerError) as error:
+        log(f"loop bench failed: {error}")
+        return 1
 
 
 if __name__ == "__main__":

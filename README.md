@@ -6,16 +6,18 @@ devices. It multiplies a 50 MHz reference by N = 8 to 12 and drives 400 to 600 M
 cell-based DCO letter: a segmental line of AND2 gates with a path-select multiplexer sets the coarse
 band, and thermometer-coded gate-capacitance varactors with dummies, followed by a 128-leg interpolator,
 tune within it. Every analog block is hand-written transistor-level SPICE, and the loop logic is
-synthesisable SystemVerilog that runs inside ngspice through d_cosim.
+synthesisable SystemVerilog that runs inside ngspice through d_cosim. A sampled z-domain model of the loop
+in Python (clockgen/model.py) reads the DCO's code-to-period table and the TDC step from the corner's
+block runs.
 
 ```
- FREF ─► receiver ─► dither delay ─► FREF_B ─► 128-tap chain ─► SA bank ─► Q[127:0] ───────► ctrl
-                                       │                         ▲ CKR                        (SystemVerilog,
-                                       └──► retime: FREF_B on CKV fall ─► CKR ─► count capture  clocked by FREF_B)
+ FREF ─► receiver ─► dither delay ─► FREF_B ─► 180-tap chain ─► SA bank ─► Q[179:0] ─────────────► ctrl
+                                       │                         ▲ CKR                              (SystemVerilog,
+                                       └──► retime: sample on CKV rise, pass next CKV fall ─► CKR    clocked by FREF_B)
  divider: TSPC ÷N + wrap, clocked by CKV, in reset while RUN = 0 ─► CNT[6:0] ─► count capture ─► ctrl
  dco: AND line ─► A, B muxes ─► dco_fine ─► NAND(RUN) ─┐          ◄── SEL, EN, DCV, ITP, RUN ◄── ctrl
       ▲────────────────────────────────────────────────┘
-      └─► CKV ─► retime, divider, outbuf (tapered) ─► CLK_OUT (200 fF)
+      └─► CKV ─► retime, divider, outbuf (CKV-synchronous enable OUT_EN, tapered) ─► CLK_OUT (200 fF)
 ```
 
 ## Getting started
@@ -26,11 +28,16 @@ logic image in `build/`):
 | Command | What it does |
 |---|---|
 | `make loop` | The closed loop at the typical corner on transistors, printing its figures (`CORNER=slow` or `fast` for the others) |
-| `make test` | The unit tests of the measurements and the logic |
+| `make test` | The unit tests of the measurements, the model and the logic |
+
+Other targets run one bench or deck at one corner (`CORNER=typ`, `slow` or `fast`): `make dco`, `make tdc`,
+`make relock` (the relock run, see below), `make sweep` (the retime and TDC sweep), `make decks` (divider,
+retime and output buffer decks) and `make tables` (the DCO tables of the logic bench).
 
 The project needs ngspice 45 with its XSPICE code models and `ivlng` (d_cosim with Icarus), Icarus
-Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`. Python packages (numpy,
-scipy, matplotlib, pytest, cocotb) are installed by the Makefile from PyPI.
+Verilog, Yosys with read_slang (the loop bench synthesizes the logic for its supply current), the IHP
+SG13G2 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`. Python packages (numpy, scipy, matplotlib,
+pytest, cocotb) are installed by the Makefile from PyPI.
 
 `signoff run signoff/clockgen.toml` judges every row of the specification at the typical, slow and fast
 corners. Its last line is the verdict, and only a last line of `SIGNOFF PASS` means the design is signed
@@ -40,96 +47,118 @@ prints.
 ## Results
 
 Every figure below comes from the schematic netlists (hand-written transistor-level SPICE with junction
-areas and estimated wire loads, no layout yet). The specification's limits are in
-signoff/clockgen.limits.toml, and the open rows in signoff/pending.
+areas and estimated wire loads, no layout yet) or from the model on tables measured on them. The
+specification's limits are in signoff/clockgen.limits.toml, and the open rows in signoff/pending.
 
 | Figure | typ | slow | fast | Specification limit or budget | From |
 |---|---|---|---|---|---|
-| Lock error at CLK_OUT, 8 cycles, N = 12 | 35.1 ps | 9.6 ps | 7.6 ps | 100 ps or less | loop bench, transistor run, transistors |
-| Reference spur at CLK_OUT | -57.0 dBc | -58.1 dBc | -51.9 dBc | -35 dBc or less | loop bench, transistor run, transistors |
-| Count errors of the divider against CKV | 0 | 0 | 0 | | loop bench, transistor run, transistors |
-| Analog supply power at 600 MHz (analog_power_mw) | 1.66 mW | 1.41 mW | 2.00 mW | 22 mW (the logic is not counted yet) | loop bench, transistor run, transistors |
-| Retained codes K and F for N = 12 | 2 and 212.53 | 0 and 120.05 | 5 and 210.62 | | loop bench, code runs, transistors |
-| Mean fine step around F | 1.67 ps | 1.18 ps | 1.04 ps | 1.3 ps or less at slow | loop bench, code runs, transistors |
-| Settling after a 1 ns reference step (10 % band) | 8.8 cycles, 5.7 % overshoot | 10.0 cycles, 2.9 % | 9.7 cycles, 3.5 % | | loop bench, settling run, behavioural DCO and divider |
-| DCO highest frequency, K = 0, F = 0 | 955.7 MHz | 666.9 MHz | 1334.4 MHz | 600 MHz or more | dco bench, closed ring, schematic |
-| DCO lowest frequency, K = 15, F = 255 | 228.0 MHz | 162.7 MHz | 312.6 MHz | 400 MHz or less | dco bench, closed ring, schematic |
-| Worst overlap of a coarse step by the fine range | 45.8 % | 39.9 % | 50.6 % | 10 % or more | dco bench, open ring, schematic |
-| Smallest period step (fine and coarse) | -2.37 ps | -7.66 ps | -1.51 ps | 0 ps or more (missed) | dco bench, open ring, schematic |
-| Coarse step | 185 to 211 ps | 264 to 292 ps | 140 to 150 ps | | dco bench, open ring, schematic |
-| TDC span of 128 taps | 4.05 ns | 5.74 ns | 2.91 ns | 2.5 ns or more | tdc bench, schematic |
-| TDC tap | 31.9 ps | 45.2 ps | 22.9 ps | | tdc bench, schematic |
-| Divider, N = 8 and 12, counting right up to | 1.2 GHz | 0.8 GHz | 1.7 GHz | 1.2 times the DCO highest | `make decks` (benches/divider.sp), schematic |
-| CKV fall to CKR rise | 350 ps | 488 ps | 256 ps | | `make decks` (benches/retime.sp), schematic |
-| CLK_OUT rise and fall into 200 fF | 62 and 54 ps | 87 and 77 ps | 45 and 41 ps | | `make decks` (benches/outbuf.sp), schematic |
+| Lock error at CLK_OUT, 8 cycles after the wake, N = 12 | LOCK_TYP | 17.9 ps | 27.3 ps | 100 ps or less | lock run, transistors (A) |
+| Reference spur at CLK_OUT | SPUR_TYP | -59.5 dBc | -51.1 dBc | -35 dBc or less | lock run, transistors (A) |
+| Count errors of the divider against CKV | 0 | 0 | 0 | none | lock run, transistors (A) |
+| Analog supply power at 600 MHz (analog_power_mw) | POWER_TYP | 1.52 mW | 2.15 mW | 22 mW with the logic | lock run, transistors (A) |
+| Logic supply power, synthesis estimate (logic_estimate_mw) | LOGIC_TYP | 4.40 mW | 5.56 mW | 1 mW budget | lock run, Yosys and Liberty energies (A) |
+| Relock from standby, 1 ns step at k0 + 2 (relock_cycles) | RELOCK_TYP | RELOCK_SLOW | RELOCK_FAST | 32 cycles or less | relock run, transistors (B) |
+| Settling after the step (10 % band), transistors and model | SETTLE_TYP | SETTLE_SLOW | SETTLE_FAST | agree within 20 % | relock run (B) and model |
+| Overshoot in the 16-cycle window, transistors and model | OVER_TYP | OVER_SLOW | OVER_FAST | agree within 20 % | relock run (B) and model |
+| Retained codes K and F for N = 12 | KF_TYP | 0 and 119.54 | 5 and 208.34 | | code runs, transistors (A) |
+| Mean fine step around F | STEP_TYP | 1.23 ps | 0.88 ps | 1.3 ps or less at slow | code runs, transistors (A) |
+| Cold start to lock, N = 8 to 12 | 4.2 to 5.9 us | 4.6 to 8.3 us | 4.5 to 6.6 us | 20 us or less | model bench, model (C) |
+| Closed-loop bandwidth, N = 8 to 12 | 1.60 to 2.18 MHz | 1.58 to 2.10 MHz (missed) | 0.97 to 2.07 MHz (missed) | 1.6 to 2.4 MHz | model bench, model (C) |
+| Peaking, N = 8 to 12 | 0.65 to 0.71 dB | 0.61 to 0.72 dB | 0.61 to 1.00 dB | 1 dB or less | model bench, model (C) |
+| Integrated jitter, quantization only (no DCO device noise) | 7.57 ps | 6.99 ps | 4.45 ps | 15 ps with the DCO noise | model bench, model (C) |
+| DCO highest frequency, K = 0, F = 0 | 955.7 MHz | 666.9 MHz | 1334.4 MHz | 600 MHz or more | dco bench, closed ring (D) |
+| DCO lowest frequency, K = 15, F = 255 | 228.0 MHz | 162.7 MHz | 312.6 MHz | 400 MHz or less | dco bench, closed ring (D) |
+| Worst overlap of a coarse step by the fine range | 45.8 % | 39.9 % | 50.6 % | 10 % or more | dco bench, open ring (D) |
+| Smallest period step (fine and coarse) | -2.37 ps | -7.66 ps | -1.51 ps | 0 ps or more (missed) | dco bench, open ring (D) |
+| TDC span of 180 taps | 5.74 ns | 8.12 ns | 4.14 ns | 2.5 ns or more | tdc bench (E) |
+| TDC tap | 32.1 ps | 45.4 ps | 23.1 ps | 21.5 ps or more at fast | tdc bench (E) |
+| CKV fall to CKR rise at 400 MHz, 0.5 pF | 296 ps | 411 ps | 220 ps | | `make decks` (benches/retime.sp) |
+| CKV to CLK_OUT, rise and fall into 200 fF | 186 ps, 62 and 54 ps | 259 ps, 87 and 77 ps | 138 ps, 45 and 41 ps | | `make decks` (benches/outbuf.sp) |
+| Logic bench: failed cases, unknown outputs after reset | 1 of 31, 0 | | | none, none | logic bench, Icarus (F) |
 
-The loop, dco and tdc figures are those of the sign-off benches in a whole CI run (`signoff run
-signoff/clockgen.toml`). One bench at one corner runs with `signoff sim signoff/clockgen.toml BENCH
---corner CORNER`, or `make loop`, `make dco` and `make tdc` with `CORNER=`.
-The loop bench's lock, spur, count, power and settling figures come from its transistor and settling runs
-at each corner, and the retained codes from its code runs. Lock holds at every corner, so lock_typical and
-lock_corners are met. The DCO rows dco_fmin, dco_fmax and dco_overlap are met at every corner. The fine
-sweep still finds negative steps, so dco_monotonic is missed (see the note "DCO interpolator steps are
-uneven"). The divider, retime and output buffer figures come from the block decks of the first
-cut, which have not changed since.
+The runs: (A) the loop bench, `python3 -m clockgen.hand --corner X clockgen.benches.loop`, the same command
+that `signoff sim signoff/clockgen.toml loop` and CI run; (B) `make relock CORNER=X`; (C) `signoff sim
+signoff/clockgen.toml model --corner X`; (D) `signoff sim signoff/clockgen.toml dco --corner X --samples 0`;
+(E) `signoff sim signoff/clockgen.toml tdc --corner X`; (F) `signoff sim signoff/clockgen.toml logic`.
 
-| Cost of a run in CI, CPU seconds (accepted points) | typ | slow | fast |
+Lock holds at every corner, so lock_typical and lock_corners stay met, and so do spur, tdc_span,
+dco_fmin, dco_fmax, dco_overlap, cold_start, peaking and logic_reset. The bandwidth misses at slow and
+fast, because KDCO is measured over 32 codes while the loop's gain is the local step of the present,
+uneven fine stage (note "Bandwidth missed where the fine steps are uneven"). The logic bench's one miss
+has the same cause. The relock run meets its row at every corner but runs outside CI for its cost, so
+relock and the two agreement rows stay on the pending list (note "Relock run does not fit CI beside the
+lock run"). The dco bench's open-ring fine run reads single steps with up to 2.5 ps of scatter at its
+step limit (note "DCO open-ring steps depend on the launch schedule"), so the monotonicity rows wait for
+the rebuilt fine stage and a settled measurement.
+
+| Cost of a run, CPU seconds (accepted points) | typ | slow | fast |
 |---|---|---|---|
-| Loop bench, ring runs for the first estimate | 137 | 101 | 171 |
-| Loop bench, code runs on the loop deck, 52 ns each | 265 (1 run) | 212 (1 run) | 553 (2 runs) |
-| Loop bench, transistor run, 186.5 ns | 963 (6,018) | 821 (5,915) | 1,002 (6,062) |
-| Loop bench, settling run, 367.5 ns | 1,065 (11,382) | 975 (10,737) | 1,111 (11,984) |
-| Loop bench, all runs | 2,429 | 2,108 | 2,837 |
-| dco bench, all runs | 1,099 | 1,244 | 967 |
+| Loop bench, ring runs for the first estimate | RING_TYP | 69 | 111 |
+| Loop bench, code runs on the loop deck | CODE_TYP | 364 (1 run) | 778 (2 runs) |
+| Loop bench, lock run, wake and 9 cycles | LOCKCPU_TYP | 800 (7,339) | 941 (7,429) |
+| Relock run, wake and 16 cycles past the step or the lock flag | RELOCKCPU_TYP | RELOCKCPU_SLOW | RELOCKCPU_FAST |
+| Model bench, all runs | 933 | 871 | 966 |
+| dco bench, all runs | 477 | 633 | 497 |
 
-These come from one whole CI run (`bash .ci/run` on a fresh clone), which took 49 min 49 s here. Sign-off
-runs eight bench runs at a time and began with the nine runs of the dco bench (three corners and six
-mismatch samples). Eight of them side by side took 17 to 21 minutes, about twice their CPU time alone
-(the dco bench alone at fast took 774 s), and the loop bench's three corners then took 20 to 29 minutes.
+These are runs made with up to eight other simulations beside them. CI_LINE
 
 ![Lock at typical](doc/plots/lock_typ.png)
 
+![Relock at typical](doc/plots/relock_typ.png)
+
 ![DCO tuning at typical](doc/plots/dco_tuning_typ.png)
 
-The plots are written by `python3 -m clockgen.plots DCO_RUN LOOP_RUN doc/plots` from the run folders of
-the dco and loop benches at typical. The lock plot shows the phase error at CLK_OUT against FREF at each
-reference edge of the transistor run, with its mean removed.
+The plots are written by `python3 -m clockgen.plots lock|relock|dco RUN_FOLDER doc/plots` from the run
+folders at typical: the lock plot from run (A), with the phase error at CLK_OUT against FREF at each
+reference edge of the lock run and its mean removed, the relock plot from run (B), with CKV's delay
+after the reference step and the rise of the lock flag, and the tuning plot from the dco bench.
 
 ## How the loop works
 
-The buffered reference FREF_B starts the 128-tap TDC line, and the retime flop turns the first falling
-CKV edge after it into CKR. CKR samples the line in the sense-amplifier bank and captures the divider's
-count, so the integer phase (count) and the fraction (taps between FREF_B and CKR) refer to the same CKV
-edge. The logic registers both on the falling edge of FREF_B, while CKR is still high, forms the phase
-error in CKV periods from the count change against N and the change of the TDC reading divided by TV, and
-runs the proportional-integral filter (Kp = 0.165, Ki = 2.5e-3, designed in z with the two-cycle
-latency) and a first-order sigma-delta modulator on the 8-bit fine code. The coarse code stays frozen,
-so tracking moves only the fine code. CKR follows FREF_B by between one clock-to-output delay of the
-retime flop and one CKV period more.
+The buffered reference FREF_B starts the 180-tap TDC line. The retime block samples FREF_B on the rising
+CKV edge and passes the next falling CKV edge as CKR, so CKR is timed by CKV and never by how long the
+sampler took to decide. CKR samples the line in the sense-amplifier bank and captures the divider's
+count, which has been stable for half a period, so the integer phase (count) and the fraction (taps
+between FREF_B and CKR) refer to the same CKV edge. The reading runs from half a CKV period to one and a
+half periods plus the CKR delay. The logic registers both on the falling edge of FREF_B, while CKR is
+still high, forms the phase error in CKV periods from the count change against N and the change of the
+TDC reading divided by TV, and runs the proportional-integral filter (Kp = 0.165, Ki = 2.5e-3, designed in
+z with the two-cycle latency, scaled by 1/KDCO) and a first-order sigma-delta modulator on the 8-bit fine
+code. The coarse code stays frozen, so tracking moves only the fine code.
 
-The loop bench (clockgen/benches/loop.py) finds the codes it starts from at each corner, in the way a
+A cold start runs the binary band search at F = 21 with RUN low while SEL and EN change, then the
+normalization (KDCO from F held at the acquired code minus and plus 16, TV from the wrap of the TDC
+reading), and closes the loop. CLK_OUT is enabled at lock through the output buffer's CKV-synchronous
+enable. In standby the output is disabled one reference edge before RUN stops the ring, and every code
+and the integrator are kept. A wake raises RUN and the output enable together, and the first valid
+sample zeroes the phase reference. The register block (rtl/control_registers.sv) also takes a code-load
+of COARSE, FINE with its fraction, KDCO and TV, which restores codes saved across a power-down and enters
+calibrated standby. The registers and the sequence are in the note "Control logic".
+
+The loop bench (clockgen/benches/loop.py) starts every run from codes it measures on the loop deck, as a
 part that has locked once keeps them:
 
 1. Ring runs of the DCO alone pick the coarse code that a band search at F = 21 lands on, and a first
    fine code by two secant steps.
-2. Code runs of the whole transistor loop deck hold the FINE register at two codes four apart while the
-   loop is still open, and time N CKV periods at each. The retained code is where the period meets
-   N x FREF, fraction included, between neighbouring measured codes. The mean fine step there sets the
-   gain normalization, and the TDC tap in the same run sets TV. A second code run follows only where the
-   first pair does not bracket the answer.
-3. Two runs go side by side:
+2. Code runs of the whole transistor loop deck hold the fine code open loop at two codes four apart (the
+   logic's open-loop mode, written through the registers) and time N CKV periods at each. The retained
+   code is where the period meets N x FREF, fraction included, between neighbouring measured codes. The
+   mean fine step there gives KDCO, and the TDC tap in the same run gives TV. A second code run follows
+   only where the first pair does not bracket the answer.
+3. The lock run and the relock run load these codes through the code-load and wake from calibrated
+   standby:
 
-| Run | Blocks | Length | Figures |
+| Run | Start | Length | Figures |
 |---|---|---|---|
-| Settling run | behavioural DCO (a phase-continuous source on a straight code-to-period table through the retained code with the mean step) and divider, TDC, retime and output buffer on transistors | 18 reference cycles, every reference edge 1 ns late from edge 3 on | settle_cycles |
-| Transistor run | every block on transistors, started with the retained codes | 9 reference cycles, lock window of edges 1 to 8 | lock_error_ps, spur_dbc, analog_power_mw, count_errors |
+| Lock run (loop bench, CI) | RUN rises on edge k0 with the retained codes, no phase error | 9 reference cycles after k0 | lock_error_ps over edges k0 + 1 to k0 + 8, spur_dbc, analog_power_mw, logic_estimate_mw, count check |
+| Relock run (`make relock`) | the same wake, every reference edge from k0 + 2 one nanosecond late | 16 cycles past the step, or until the lock flag rises if later, at most 32 cycles | relock_cycles from the lock flag, settle_cycles and overshoot_pct over the 16-cycle window, and the errors against the model's run of the same start |
 
-FINE carries 12 fractional bits, and the modulator runs whenever the ring does, so the fraction of the
-retained code is dithered from the first cycle. Each run prints its CPU seconds and accepted time points
-to the bench log. The logic runs inside ngspice through d_cosim with Icarus. Not built yet: band search,
-gain normalization in the logic, lock and loss-of-lock flags, standby and wake, the register block, the
-model, the logic's bench and flow, the drawn fine stage and the four faults. They are listed in
-signoff/pending with the rows that wait for them.
+The register writes before the wake come on a burst of reference edges 2 ns apart, because the ring is
+stopped then and a static cycle at the 33 ps step limit still costs a quarter of a running one. The IP is
+fed through 1 nH and 0.2 ohm with a 471 pF MIM array on its supply, and the logic, whose synthesis draws
+about 80 pC a reference cycle, has its own pad and network (note "Supply network of the loop deck and the logic's supply current"). The
+bench exits non-zero on any count error. Each run prints its CPU seconds and accepted time points to the
+bench log. The logic runs inside ngspice through d_cosim with Icarus.
 
 ## Layout of the repository
 

@@ -18,3 +18,8 @@ second instance is not possible.
 
 An asynchronous reset that is low from time zero produces no negedge in Icarus, so the registers stayed
 unknown. The testbenches and the loop decks start with rst_n high and pull it low after a short delay.
+
+ctrl now has a register port in place of the preset inputs and a TDC of TAPS (180) bits, so a wrapper
+needs six Q ports (five of 32 bits and one of 20) and sets the codes by writing COARSE, FINE, KDCO and TV
+and then CTRL with load and standby, followed by a wake. With the register port driven inside the
+wrapper, the instance keeps within the 32-bit and connection limits above.
