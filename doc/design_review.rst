@@ -119,7 +119,10 @@ the part it needs is on the pending list (signoff/pending).
        step (or until the lock flag rises), and compares settling and overshoot with the model's run
        of the same start. Codes are loaded through the register block's code-load.
      - Loop bench (lock run) at every corner. Relock run with `make relock` at every corner,
-       outside CI for its cost (finding 15): at typical it relocked in 18 cycles.
+       outside CI for its cost (finding 15): it relocked in 19 cycles at typical and 18 at slow and
+       fast. Settling agrees with the model within 3.7 % at typical and 8.8 % at fast but not at slow
+       (23.6 %), and the
+       overshoot does not agree yet (rows agree_settle and agree_overshoot on the pending list).
    * - 12
      - The four-device interpolator leg is not monotonic by construction and its steps are uneven
        (-2.37 ps at typical, -7.66 ps at slow), and the two segments' mean steps differ 1.6 to 1.
@@ -156,8 +159,9 @@ the part it needs is on the pending list (signoff/pending).
        TDC flops lost their set-reset latches, which took a quarter of the loop deck's transistors.
        The tdc deck run for the tap delay is gone, because the code run measures the tap on the loop
        deck. Register writes before the wake come on a 2 ns burst of reference edges while the ring
-       is stopped. The relock run (about 1,900 s of CPU at typical on the 180-tap deck) would put CI
-       past 60 minutes beside the lock run, so it runs as `make relock` until the loop costs less.
+       is stopped. The relock run (1,440 to 1,755 s of CPU on the 180-tap deck) would put CI past 60
+       minutes beside the lock run, so it runs as `make relock` until the loop costs less. The whole
+       CI run of the commit that brought the logic took 45 min 10 s here.
      - CI prints its wall time at its end, and every run its CPU seconds and accepted points. The
        dco bench's mismatch samples measure only the steps.
    * - 16

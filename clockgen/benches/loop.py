@@ -35,7 +35,7 @@ WINDOW = 16
 # The run goes on past the window until the lock flag rises, but never beyond the row's limit.
 RELOCK_LIMIT = 32
 # fine codes either side of the retained one in the model's table
-MODEL_WINDOW = 10
+MODEL_WINDOW = 20
 
 # Code run on the loop deck: the logic holds the fine code open loop at one code from the wake edge k0 and
 # at a second one from edge k0 + 1. Each code is timed over N periods, a whole divider cycle, because the

@@ -52,34 +52,36 @@ specification's limits are in signoff/clockgen.limits.toml, and the open rows in
 
 | Figure | typ | slow | fast | Specification limit or budget | From |
 |---|---|---|---|---|---|
-| Lock error at CLK_OUT, 8 cycles after the wake, N = 12 | LOCK_TYP | 17.9 ps | 27.3 ps | 100 ps or less | lock run, transistors (A) |
-| Reference spur at CLK_OUT | SPUR_TYP | -59.5 dBc | -51.1 dBc | -35 dBc or less | lock run, transistors (A) |
-| Count errors of the divider against CKV | 0 | 0 | 0 | none | lock run, transistors (A) |
-| Analog supply power at 600 MHz (analog_power_mw) | POWER_TYP | 1.52 mW | 2.15 mW | 22 mW with the logic | lock run, transistors (A) |
-| Logic supply power, synthesis estimate (logic_estimate_mw) | LOGIC_TYP | 4.40 mW | 5.56 mW | 1 mW budget | lock run, Yosys and Liberty energies (A) |
-| Relock from standby, 1 ns step at k0 + 2 (relock_cycles) | RELOCK_TYP | RELOCK_SLOW | RELOCK_FAST | 32 cycles or less | relock run, transistors (B) |
-| Settling after the step (10 % band), transistors and model | SETTLE_TYP | SETTLE_SLOW | SETTLE_FAST | agree within 20 % | relock run (B) and model |
-| Overshoot in the 16-cycle window, transistors and model | OVER_TYP | OVER_SLOW | OVER_FAST | agree within 20 % | relock run (B) and model |
-| Retained codes K and F for N = 12 | KF_TYP | 0 and 119.54 | 5 and 208.34 | | code runs, transistors (A) |
-| Mean fine step around F | STEP_TYP | 1.23 ps | 0.88 ps | 1.3 ps or less at slow | code runs, transistors (A) |
-| Cold start to lock, N = 8 to 12 | 4.2 to 5.9 us | 4.6 to 8.3 us | 4.5 to 6.6 us | 20 us or less | model bench, model (C) |
-| Closed-loop bandwidth, N = 8 to 12 | 1.60 to 2.18 MHz | 1.58 to 2.10 MHz (missed) | 0.97 to 2.07 MHz (missed) | 1.6 to 2.4 MHz | model bench, model (C) |
-| Peaking, N = 8 to 12 | 0.65 to 0.71 dB | 0.61 to 0.72 dB | 0.61 to 1.00 dB | 1 dB or less | model bench, model (C) |
-| Integrated jitter, quantization only (no DCO device noise) | 7.57 ps | 6.99 ps | 4.45 ps | 15 ps with the DCO noise | model bench, model (C) |
-| DCO highest frequency, K = 0, F = 0 | 955.7 MHz | 666.9 MHz | 1334.4 MHz | 600 MHz or more | dco bench, closed ring (D) |
-| DCO lowest frequency, K = 15, F = 255 | 228.0 MHz | 162.7 MHz | 312.6 MHz | 400 MHz or less | dco bench, closed ring (D) |
-| Worst overlap of a coarse step by the fine range | 45.8 % | 39.9 % | 50.6 % | 10 % or more | dco bench, open ring (D) |
-| Smallest period step (fine and coarse) | -2.37 ps | -7.66 ps | -1.51 ps | 0 ps or more (missed) | dco bench, open ring (D) |
-| TDC span of 180 taps | 5.74 ns | 8.12 ns | 4.14 ns | 2.5 ns or more | tdc bench (E) |
-| TDC tap | 32.1 ps | 45.4 ps | 23.1 ps | 21.5 ps or more at fast | tdc bench (E) |
+| Lock error at CLK_OUT, 8 cycles after the wake, N = 12 | 7.4 ps | 17.9 ps | 27.3 ps | 100 ps or less | lock run, transistors (CI) |
+| Reference spur at CLK_OUT | -56.3 dBc | -59.5 dBc | -51.1 dBc | -35 dBc or less | lock run, transistors (CI) |
+| Count errors of the divider against CKV | 0 | 0 | 0 | none | lock run, transistors (CI) |
+| Analog supply power at 600 MHz (analog_power_mw) | 1.79 mW | 1.52 mW | 2.15 mW | 22 mW with the logic | lock run, transistors (CI) |
+| Logic supply power, synthesis estimate (logic_estimate_mw) | 4.91 mW | 4.40 mW | 5.56 mW | 1 mW budget | lock run, Yosys and Liberty energies (CI) |
+| Relock from standby, 1 ns step at k0 + 2 (relock_cycles) | 19 cycles | 18 cycles | 18 cycles | 32 cycles or less | relock run, transistors (B) |
+| Settling after the step (10 % band), transistors and model | 8.98 and 9.32 cycles (3.7 %) | 8.18 and 10.71 cycles (23.6 %, missed) | 8.91 and 9.76 cycles (8.8 %) | agree within 20 % | relock run (B) and model |
+| Overshoot in the 16-cycle window, transistors and model | 4.90 and 2.74 % (79 %, missed) | 7.57 and 0.68 % (missed) | 0.31 and 2.16 % (85.8 %, missed) | agree within 20 % | relock run (B) and model |
+| Retained codes K and F for N = 12 | 2 and 211.91 | 0 and 119.54 | 5 and 208.34 | | code runs, transistors (CI) |
+| Mean fine step around F | 1.50 ps | 1.23 ps | 0.88 ps | 1.3 ps or less at slow | code runs, transistors (CI) |
+| Cold start to lock, N = 8 to 12 | 4.2 to 5.9 us | 4.6 to 8.3 us | 4.5 to 6.6 us | 20 us or less | model bench, model (CI) |
+| Closed-loop bandwidth, N = 8 to 12 | 1.600 to 2.177 MHz | 1.583 to 2.466 MHz (missed) | 0.970 to 2.071 MHz (missed) | 1.6 to 2.4 MHz | model bench, model (CI) |
+| Peaking, N = 8 to 12 | 0.60 to 0.71 dB | 0.56 to 0.72 dB | 0.61 to 0.996 dB | 1 dB or less | model bench, model (CI) |
+| Integrated jitter, quantization only (no DCO device noise) | 7.57 ps | 7.33 ps | 4.45 ps | 15 ps with the DCO noise | model bench, model (CI) |
+| DCO highest frequency, K = 0, F = 0 | 955.7 MHz | 666.9 MHz | 1334.4 MHz | 600 MHz or more | dco bench, closed ring (CI) |
+| DCO lowest frequency, K = 15, F = 255 | 228.0 MHz | 162.7 MHz | 312.6 MHz | 400 MHz or less | dco bench, closed ring (CI) |
+| Worst overlap of a coarse step by the fine range | 45.8 % | 39.9 % | 50.6 % | 10 % or more | dco bench, open ring (CI) |
+| Smallest period step (fine and coarse) | -2.37 ps | -7.66 ps | -1.51 ps | 0 ps or more (missed) | dco bench, open ring (CI) |
+| TDC span of 180 taps | 5.74 ns | 8.12 ns | 4.14 ns | 2.5 ns or more | tdc bench (CI) |
+| TDC tap | 32.1 ps | 45.4 ps | 23.1 ps | 21.5 ps or more at fast | tdc bench (CI) |
 | CKV fall to CKR rise at 400 MHz, 0.5 pF | 296 ps | 411 ps | 220 ps | | `make decks` (benches/retime.sp) |
 | CKV to CLK_OUT, rise and fall into 200 fF | 186 ps, 62 and 54 ps | 259 ps, 87 and 77 ps | 138 ps, 45 and 41 ps | | `make decks` (benches/outbuf.sp) |
-| Logic bench: failed cases, unknown outputs after reset | 1 of 31, 0 | | | none, none | logic bench, Icarus (F) |
+| Logic bench: failed cases, unknown outputs after reset | 1 of 31, 0 | | | none, none | logic bench, Icarus (CI) |
 
-The runs: (A) the loop bench, `python3 -m clockgen.hand --corner X clockgen.benches.loop`, the same command
-that `signoff sim signoff/clockgen.toml loop` and CI run; (B) `make relock CORNER=X`; (C) `signoff sim
-signoff/clockgen.toml model --corner X`; (D) `signoff sim signoff/clockgen.toml dco --corner X --samples 0`;
-(E) `signoff sim signoff/clockgen.toml tdc --corner X`; (F) `signoff sim signoff/clockgen.toml logic`.
+The runs: (CI) one whole `bash .ci/run` on a fresh clone of the commit that brought the loop logic
+(`signoff run signoff/clockgen.toml`, whose benches `signoff sim signoff/clockgen.toml BENCH --corner X`
+runs one at a time); (B) `make relock CORNER=X`, the relock run of the same loop bench, at typ on that
+commit and at slow and fast with the model's table widened to 20 codes either side (MODEL_WINDOW), because
+at fast the model's response left the first table of 10. The lock runs of `python3 -m clockgen.hand
+--corner X clockgen.benches.loop` gave the same figures to the last digit.
 
 Lock holds at every corner, so lock_typical and lock_corners stay met, and so do spur, tdc_span,
 dco_fmin, dco_fmax, dco_overlap, cold_start, peaking and logic_reset. The bandwidth misses at slow and
@@ -93,14 +95,19 @@ the rebuilt fine stage and a settled measurement.
 
 | Cost of a run, CPU seconds (accepted points) | typ | slow | fast |
 |---|---|---|---|
-| Loop bench, ring runs for the first estimate | RING_TYP | 69 | 111 |
-| Loop bench, code runs on the loop deck | CODE_TYP | 364 (1 run) | 778 (2 runs) |
-| Loop bench, lock run, wake and 9 cycles | LOCKCPU_TYP | 800 (7,339) | 941 (7,429) |
-| Relock run, wake and 16 cycles past the step or the lock flag | RELOCKCPU_TYP | RELOCKCPU_SLOW | RELOCKCPU_FAST |
-| Model bench, all runs | 933 | 871 | 966 |
-| dco bench, all runs | 477 | 633 | 497 |
+| Loop bench, ring runs for the first estimate | 78 | 61 | 101 |
+| Loop bench, code runs on the loop deck | 368 (1 run) | 338 (1 run) | 819 (2 runs) |
+| Loop bench, lock run, wake and 9 cycles | 908 (7,365) | 818 (7,339) | 955 (7,429) |
+| Relock run, wake and 16 cycles past the step or the lock flag | 1,619 (13,873) | 1,440 (13,203) | 1,755 (13,461) |
+| Model bench, all runs | 912 | 894 | 1,058 |
+| dco bench, all runs | 531 | 636 | 472 |
+| dco bench, a mismatch sample (steps only) | 506 to 553 | | |
 
-These are runs made with up to eight other simulations beside them. CI_LINE
+These are CPU seconds with up to ten other simulations beside each run. The whole CI run took 45 min
+10 s here, with two or three `make relock` runs beside it. Sign-off began with the dco bench's runs and the
+tdc bench, started the loop bench's corners about ten minutes in, and the loop corners ended last. The
+relock run (1,440 to 1,755 s of CPU after its own code runs) would lengthen each loop corner by about
+that much again, so it runs outside CI for now.
 
 ![Lock at typical](doc/plots/lock_typ.png)
 
@@ -109,7 +116,8 @@ These are runs made with up to eight other simulations beside them. CI_LINE
 ![DCO tuning at typical](doc/plots/dco_tuning_typ.png)
 
 The plots are written by `python3 -m clockgen.plots lock|relock|dco RUN_FOLDER doc/plots` from the run
-folders at typical: the lock plot from run (A), with the phase error at CLK_OUT against FREF at each
+folders at typical: the lock plot from the lock run of `python3 -m clockgen.hand --corner typ
+clockgen.benches.loop`, with the phase error at CLK_OUT against FREF at each
 reference edge of the lock run and its mean removed, the relock plot from run (B), with CKV's delay
 after the reference step and the rise of the lock flag, and the tuning plot from the dco bench.
 

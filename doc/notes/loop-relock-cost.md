@@ -17,6 +17,10 @@ come one after the other, so the lock bench alone takes about 1,900 s, and the r
 loop corners start 10 to 20 minutes into CI. Under CI's load every run takes 1.3 to 2 times its CPU alone,
 and the relock run would put CI at about 65 to 80 minutes against 60.
 
+With the register writes on a 2 ns burst (below), `make relock` took 1,619 s of CPU and 13,873 points for
+the relock run at typical and 1,755 s and 13,461 points at fast, and the lock bench 1,219 s in all at
+typical (ring runs 73 s, code run 320 s, lock run 826 s), each beside six to ten other simulations.
+
 So the relock run is built in the loop bench (`python3 -m clockgen.benches.loop relock`) and runs as
 `make relock CORNER=...` with its figures recorded in the README, and the rows relock, agree_settle and
 agree_overshoot stay on the pending list until the loop costs less. What we tried and what is left:
