@@ -123,7 +123,7 @@ def test_schedule_bursts_the_writes_then_runs_at_the_reference_rate():
 
 def test_schedule_moves_every_edge_from_the_step_on():
     plain = loop.Schedule(12, 5, 100.5, 0.0125, 52.0, running=6)
-    late = loop.Schedule(12, 5, 100.5, 0.0125, 52.0, running=6, late_from=plain.k0 + 2, late=1e-9)
+    late = loop.Schedule(12, 5, 100.5, 0.0125, 52.0, running=6, late_from=2, late=1e-9)
     shift = [b - a for a, b in zip(plain.edges, late.edges)]
     assert shift[:plain.k0 + 2] == pytest.approx([0.0] * (plain.k0 + 2), abs=1e-18)
     assert shift[plain.k0 + 2:] == pytest.approx([1e-9] * (len(shift) - plain.k0 - 2), abs=1e-18)

@@ -14,7 +14,6 @@ from .common import Setting
 from .loopdeck import CTRL, DITHER, FINE, OPEN_LOOP, REFERENCE_PERIOD, TAPS, bus
 
 N = 12
-KP, KI = 0.165, 2.5e-3
 BAND_SEARCH_CODE = 21
 FINE_CODES = 256
 
@@ -79,7 +78,6 @@ class Costs:
         return sum(self.seconds.values())
 
 
-
 def ring_estimate(setting, costs, target):
     """Coarse code for the target period and a first fine code, from closed-ring periods of the DCO alone.
 
@@ -122,8 +120,8 @@ class Schedule:
     """Reference edges and register writes of one run.
 
     The code-load writes, the wake write (on edge `wake`) and RUN's rise on edge k0 = wake + 1 come on the
-    burst edges, and `running` edges REFERENCE_PERIOD apart follow k0. Edges from index `late_from` on
-    come `late` seconds late.
+    burst edges, and `running` edges REFERENCE_PERIOD apart follow k0. Edges from k0 + late_from on come
+    `late` seconds late.
     """
 
     def __init__(self, n, k, fine, kdco, tv, running, mode=0, late_from=None, late=0.0):
@@ -136,7 +134,8 @@ class Schedule:
         first = burst[-1] + CONFIG_PERIOD
         self.edges = burst + [first + index * REFERENCE_PERIOD for index in range(running + 1)]
         if late_from is not None:
-            self.edges = [edge + (late if index >= late_from else 0.0) for index, edge in enumerate(self.edges)]
+            self.edges = [edge + (late if index >= self.k0 + late_from else 0.0)
+                          for index, edge in enumerate(self.edges)]
 
     def retime(self, index, time):
         """Move edge index and every later edge so that edge index comes at time."""
@@ -249,8 +248,8 @@ def retained_code(setting, n, k, estimate, costs):
     # The loop moves F over a few codes around the retained one, so its gain is the mean step there.
     step = measure.mean_step(list(measured), list(measured.values()))
     kdco = n * step / target
-    return {"n": n, "k": k, "f": code, "step": step, "kdco": kdco, "tap": tap, "tv": target / tap,
-            "codes": sorted(measured), "code_runs": index + 1, "bracketed": bracketed}
+    return {"k": k, "f": code, "step": step, "kdco": kdco, "tap": tap, "tv": target / tap,
+            "codes": sorted(measured), "code_runs": index + 1}
 
 
 PROBES = ["v(fref)", "v(ckv)", "v(ckr)", "v(clk_out)", "v(lock)", *(f"v(cnt{i})" for i in range(7)), "i(Vdd)",
@@ -268,10 +267,9 @@ def lock_run(setting, preset, logic):
 
 def relock_run(setting, preset, logic):
     """Wake from standby with the retained codes, every reference edge from k0 + STEP_EDGE 1 ns late."""
-    probe = Schedule(N, preset["k"], preset["f"], preset["kdco"], preset["tv"], 0)
-    k0 = probe.k0
     schedule = Schedule(N, preset["k"], preset["f"], preset["kdco"], preset["tv"], RELOCK_LIMIT + 1,
-                        late_from=k0 + STEP_EDGE, late=STEP)
+                        late_from=STEP_EDGE, late=STEP)
+    k0 = schedule.k0
     # A bench-only marker rises once the window is over, so the run stops at the window's end or at the lock
     # flag, whichever is later, and at the row's limit at the latest.
     # The last window edge needs a CKV edge after it, which can come up to a period and a half later.
@@ -347,7 +345,7 @@ def relock_figures(data, setting, schedule):
         log(f"relock run: no settling time in the window, {error}")
         settle = overshoot = None
     errors, captures = count_check(data, setting, fref[k0], fref[k0 + STEP_EDGE + WINDOW])
-    return relock, settle, overshoot, response, errors, captures
+    return relock, settle, overshoot, errors, captures
 
 
 def model_comparison(setting, preset, settle, overshoot, costs):
@@ -439,7 +437,7 @@ def relock_bench(setting, costs):
     preset, logic = prepare(setting, costs)
     (data, cpu, points), schedule = relock_run(setting, preset, logic)
     costs.add("relock", cpu)
-    relock, settle, overshoot, response, count_errors, captures = relock_figures(data, setting, schedule)
+    relock, settle, overshoot, count_errors, captures = relock_figures(data, setting, schedule)
     if relock is not None:
         print(f"relock_cycles = {relock}")
     else:
