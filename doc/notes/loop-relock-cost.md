@@ -32,3 +32,11 @@ agree_overshoot stay on the pending list until the loop costs less. What we trie
 - The TDC's 180 sense-amplifier flops are 1,800 of the deck's transistors and do nothing between CKR
   edges, but ngspice evaluates every device at every point. A smaller flop, or running the relock at
   N = 8 (fewer CKV edges a reference cycle), are the next steps.
+
+## The first relock run at slow stopped too early
+
+The run stops once a bench marker (the end of the 16-cycle window) and the lock flag are both up. The
+marker first rose 1.5 ns after the last window edge, and at slow the run stopped before the CKV edge that
+follows it (the last CKV rising edge at 395.96 ns, the window edge at 396.06 ns), so the response could
+not be read ("reference edge 17 ... lies outside the clock edges"). The marker now rises one and a half
+CKV periods plus 0.5 ns after that edge, and the rerun at slow read its figures.
