@@ -8,7 +8,7 @@ CONFIG := signoff/clockgen.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup loop relock test rtl dco tdc decks signoff clean
+.PHONY: all setup loop test rtl dco tdc decks signoff clean
 
 all: loop
 
@@ -21,13 +21,9 @@ $(STAMP):
 
 -include rtl/rtl.mk
 
-# closed loop at one corner, every figure printed
+# closed loop at one corner: the lock run and the relock run side by side, every figure printed
 loop: setup rtl
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-
-# relock from standby on transistors against the model; outside CI for its cost, see the README
-relock: setup rtl
-	python3 -m clockgen.hand --corner $(CORNER) clockgen.benches.loop relock
 
 dco: setup
 	signoff sim $(CONFIG) dco --corner $(CORNER) --samples 0

@@ -28,7 +28,7 @@ XMPF fref_b ref_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 XMNF fref_b ref_in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Cw_fref_b fref_b vss 10f   ; the first taps of the TDC line and 50 um of Metal2
 
-* block, loaded by the sense-amplifier bank and the count capture
+* block, loaded by the TDC sample bank and the count capture
 Xretime fref_b ckv ckr vdd_ret vss retime
 Cbank ckr vss 0.5p
 

@@ -1,4 +1,4 @@
-TDC span, tap delay, dither and flop bank
+TDC span, tap delay, dither and sample bank
 
 * Bench inverter, one finger, sizes in um
 .subckt bench_inv a y vdd vss wn=0.3 wp=0.6
@@ -24,7 +24,7 @@ Rdith dith_source dith_in 1k
 Xdith1 dith_in dith_n vdd_bench 0 bench_inv
 Xdith2 dith_n dith vdd_bench 0 bench_inv
 
-* CKR through a clock buffer sized for the flop bank, high to the end as the logic reads Q
+* CKR through a clock buffer, high to the end as the logic reads Q
 Vckr ckr_source 0 pwl(0 0 1.6n 0 1.65n {vdd})
 Rckr ckr_source ckr_in 1k
 Xckr1 ckr_in ckr1 vdd_bench 0 bench_inv wn=0.3 wp=0.6

@@ -1,4 +1,4 @@
-"""Run a command bench outside sign-off: python3 -m clockgen.hand --corner typ clockgen.benches.loop relock."""
+"""Run a command bench outside sign-off: python3 -m clockgen.hand --corner typ clockgen.benches.loop."""
 
 import argparse
 import os

@@ -77,8 +77,9 @@ REGISTER_ACTIVITY = (
 INPUT_ACTIVITY = (
     Activity("clocks", r"^(fref_b|ckr)$", per_bit=2.0, clock=True),
     Activity("reset", r"^rst_n$", probability=1.0),
-    # StrongARM latch nodes: about half of them fall and precharge again every cycle.
-    Activity("TDC latches", r"^q$", per_bit=1.0),
+    # Each latch follows its tap while CKR is low, so the q of every tap that FREF_B passes before CKR (up
+    # to 72 of the 180 at 600 MHz and fast) rises and falls again every cycle, 0.8 transitions a bit.
+    Activity("TDC latches", r"^q$", per_bit=0.8),
     Activity("divider state", r"^cnt$", per_bit=4.0),
     Activity("register port and presets", r""),
 )

@@ -261,6 +261,27 @@ class Prbs:
         self.state = ((self.state << 1) | (((self.state >> 14) ^ (self.state >> 13)) & 1)) & PRBS_MASK
         return bit
 
+    @staticmethod
+    def state_of(bits):
+        """The state on the first edge of a run of dither bits, read from an enabled generator's output.
+
+        Each bit is the state's top bit, and the state shifts left, so 15 bits give the state and the rest
+        must follow from it."""
+        bits = [int(bit) for bit in bits]
+        if len(bits) < 15:
+            raise ValueError(f"{len(bits)} dither bits, at least 15 are needed to find the state")
+        if any(bit not in (0, 1) for bit in bits):
+            raise ValueError("dither bits must be 0 or 1")
+        state = 0
+        for bit in bits[:15]:
+            state = (state << 1) | bit
+        if state == 0:
+            raise ValueError("15 zero dither bits: the generator is off or stuck")
+        generator = Prbs(state)
+        if [generator.step() for _ in bits] != bits:
+            raise ValueError("the dither bits follow no state of the generator")
+        return state
+
 
 class Modulator:
     """First-order sigma-delta modulator on the fine code with 12 fractional bits."""

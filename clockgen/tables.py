@@ -54,7 +54,7 @@ def build(corner, folder):
         coarse[fine] = dco.coarse_sweep(setting, fine)
         runs.add(f"dco_coarse_f{fine}", dco.coarse_sweep.cpu_s, [f"dco_coarse_f{fine}_pilot", f"dco_coarse_f{fine}"])
     calibration = dco.calibration_code(coarse[0], coarse[dco.FINE_CODES - 1])
-    fine = dco.fine_sweep(setting, calibration)
+    fine = dco.fine_sweep(setting, calibration, bench.FINE_STEP_LIMIT)
     runs.add(f"dco_fine_k{calibration}", dco.fine_sweep.cpu_s, [f"dco_fine_k{calibration}_pilot", f"dco_fine_k{calibration}"])
     tap, dither, taps = bench.tdc_step(setting, runs)
 
@@ -72,7 +72,8 @@ def build(corner, folder):
         "command": COMMAND.format(corner=corner),
         "corner": corner,
         "commit": commit(),
-        "source": "open-ring single-edge delays of the dco bench (rise plus fall), schematic",
+        "source": "open-ring single-edge delays of the dco bench (rise plus fall), schematic, fine sweep at a "
+                  f"{bench.FINE_STEP_LIMIT * 1e12:g} ps step limit",
         "calibration_code": calibration,
         "tap_s": tap,
         "dither_s": dither,

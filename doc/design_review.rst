@@ -68,8 +68,7 @@ the part it needs is on the pending list (signoff/pending).
        valid sample, and the relock bench moves every reference edge from k0+2 by 1 ns.
      - Divider deck (benches/divider.sp): the counter stays in reset while RUN is low and counts
        from the first CKV edge after it rises. cocotb wake case with a stale Q and CNT at k0 (logic
-       bench). Relock run on transistors (`make relock`), which gives row relock; it is not yet run in
-       CI (finding 15).
+       bench). Relock run on transistors (loop bench, CI), which gives row relock.
    * - 7
      - A deterministic TDC limit-cycles, and the two TDC budgets needed a slow-to-fast ratio that
        the kit's inverters do not give.
@@ -107,8 +106,9 @@ the part it needs is on the pending list (signoff/pending).
        CKR delay.
      - tdc bench row tdc_span. Retime deck (benches/retime.sp): every FREF_B offset clean and on its
        CKV slot at 400 MHz at every corner. The retime and TDC sweep in 1 ps steps
-       (benches/retime_tdc.sp, `make sweep`) has not yet given its figures at every corner; it stays
-       on the pending list.
+       (benches/retime_tdc.sp, `make sweep`, outside CI) with the clocked-inverter sample bank: largest
+       departure from a monotonic staircase 0.26, 0.20 and 0.96 taps at typ, slow and fast, no count
+       errors (schematic, note "TDC sample bank cost").
    * - 11
      - The relock, settling and overshoot figures came from a settling run whose DCO was a straight
        line through one ring period, which can never show the fine stage's uneven steps or RUN.
@@ -118,11 +118,9 @@ the part it needs is on the pending list (signoff/pending).
        from standby with every reference edge from k0 + 2 one nanosecond late, runs 16 cycles past the
        step (or until the lock flag rises), and compares settling and overshoot with the model's run
        of the same start. Codes are loaded through the register block's code-load.
-     - Loop bench (lock run) at every corner. Relock run with `make relock` at every corner,
-       outside CI for its cost (finding 15): it relocked in 19 cycles at typical and 18 at slow and
-       fast. Settling agrees with the model within 3.7 % at typical and 8.8 % at fast but not at slow
-       (23.6 %), and the
-       overshoot does not agree yet (rows agree_settle and agree_overshoot on the pending list).
+     - Loop bench, lock run and relock run side by side at every corner (CI). The model's run of the
+       same start takes the logic's dither state on the wake edge and a table from settled fine runs.
+       The figures are in the README; rows still missed stand on the pending list.
    * - 12
      - The four-device interpolator leg is not monotonic by construction and its steps are uneven
        (-2.37 ps at typical, -7.66 ps at slow), and the two segments' mean steps differ 1.6 to 1.
@@ -159,9 +157,9 @@ the part it needs is on the pending list (signoff/pending).
        TDC flops lost their set-reset latches, which took a quarter of the loop deck's transistors.
        The tdc deck run for the tap delay is gone, because the code run measures the tap on the loop
        deck. Register writes before the wake come on a 2 ns burst of reference edges while the ring
-       is stopped. The relock run (1,440 to 1,755 s of CPU on the 180-tap deck) would put CI past 60
-       minutes beside the lock run, so it runs as `make relock` until the loop costs less. The whole
-       CI run of the commit that brought the logic took 45 min 10 s here.
+       is stopped. The TDC's sample bank became a clocked-inverter latch a tap, which took 1,073 of
+       the loop deck's 3,697 transistors out, and the lock run and the relock run go side by side
+       after the code runs, so the relock run is in CI.
      - CI prints its wall time at its end, and every run its CPU seconds and accepted points. The
        dco bench's mismatch samples measure only the steps.
    * - 16
@@ -207,7 +205,7 @@ the part it needs is on the pending list (signoff/pending).
      - high
      - Superseded by finding 11: model and transistors are compared over the same 16-cycle window
        after the step, where the 2 MHz loop's overshoot is within a few per cent of its peak.
-     - Relock run (`make relock`) against the model's run of the same start.
+     - Relock run of the loop bench (CI) against the model's run of the same start.
    * - R5
      - CLK_OUT passes the band search's trial frequencies (up to 753 MHz at fast) and, on standby
        entry, a runt pulse to the SoC, because the output buffer has no enable.

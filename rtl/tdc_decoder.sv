@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Turns the sense-amplifier reading into the tap count D, the number of taps
+// Turns the TDC's thermometer reading into the tap count D, the number of taps
 // that FREF_B passed before CKR. Each bit is replaced by the majority of itself
 // and its two neighbours, which removes single bubbles, and the corrected bits
 // are counted by an adder tree padded with zeros to 256 leaves.

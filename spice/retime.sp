@@ -73,5 +73,5 @@ XMO2N o2 o1 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u 
 XMO3P ckr o2 vdd vdd sg13_lv_pmos w=88u l=0.13u ng=16 as=18.37p ad=16.72p ps=105.68u pd=94.08u   ; 60 ps edges into 0.5 pF
 XMO3N ckr o2 vss vss sg13_lv_nmos w=44u l=0.13u ng=8 as=10.01p ad=8.36p ps=58.64u pd=47.04u
 Cw_o2 o2 vss 3f   ; 30 um of Metal2 across the output stage fingers
-Cw_ckr ckr vss 5f   ; 50 um of Metal2 to the sense-amplifier bank
+Cw_ckr ckr vss 5f   ; 50 um of Metal2 to the TDC sample bank
 .ends

@@ -1,28 +1,29 @@
-* TDC of tatrelock-clockgen: reference receiver, dither delay, 180-tap line and sense-amplifier flop bank
+* TDC of tatrelock-clockgen: reference receiver, dither delay, 180-tap line and clocked-inverter sample bank
 
 .subckt tdc_tap a y vdd vss
 XMP y a vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 2x the nmos for equal rise and fall
-XMN y a vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; sets 22 ps a tap at fast against two flop inputs and wire
-Cw_y y vss 0.4f ; about 4 um of Metal2 to the next tap and two flops
+XMN y a vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; sets 23 ps a tap at fast against one latch input and wire
+Cw_y y vss 0.4f ; about 4 um of Metal2 to the next tap and its latch
 .ends tdc_tap
 
-.subckt tdc_flop inp inn ck q vdd vss
-* StrongARM latch, read while ck is high
-* q is the latch node itself. The logic registers Q on the falling FREF_B edge, while CKR is still high
-* for up to one and a half CKV periods, so the set-reset latch that held Q through the low phase is left out.
-XMT tail ck vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the input pair for a quick decision, small for the ckr load
-XM1 x1 inp tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small pair keeps the tap load and kickback low
-XM2 x2 inn tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches XM1
-XM3 qb q x1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM4 q qb x2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches XM3
-XM5 qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; restores the high side, near minimum
-XM6 q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches XM5
-XM7 qb ck vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, precharge has the whole low phase
-XM8 q ck vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, as XM7
-XM9 x1 ck vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the last decision from x1
-XM10 x2 ck vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, as XM9
-Cw_qb qb vss 3f ; dummy wire as long as the q wire to the logic, so both latch nodes carry the same load
-.ends tdc_flop
+.subckt tdc_latch d ckp ckn q vdd vss
+* Clocked inverter for an even tap, open while CKR is low. q itself stores the sample while CKR is high.
+XMPD p d vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; twice the nmos, sets half of the tap load
+XMPC q ckp p vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls q up as the edge passes, sets the sampling instant
+XMNC q ckn n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, only clears q while CKR is low
+XMND n d vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; same input as the odd latch, so every tap sees one load
+.ends tdc_latch
+
+.subckt tdc_latch_buffered d ckp ckn q vdd vss
+* Clocked inverter and output inverter for an odd tap, so q rises once the edge has passed here too
+XMPD p d vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; as in tdc_latch
+XMPC x ckp p vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, only restores x while CKR is low
+XMNC x ckn n vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; pulls x down as the edge passes, sets the sampling instant
+XMND n d vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; as in tdc_latch
+XMOP q x vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the q wire to the logic
+XMON q x vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half the pmos
+Cw_x x vss 0.5f ; about 5 um of Metal1 to the output inverter
+.ends tdc_latch_buffered
 
 .subckt tdc fref dith ckr
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
@@ -62,7 +63,20 @@ XMBN buffered delayed vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p
 XMOP fref_b buffered vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; drives tap 0, the retime D input and the ctrl clock root
 XMON fref_b buffered vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; half the pmos
 Cw_fref_b fref_b vss 3f ; about 30 um of Metal2 to tap 0 and the block edge
-Cw_ckr ckr vss 54f ; about 540 um of Metal2 along 180 flops at a 3 um pitch
+Cw_ckr ckr vss 1f ; about 10 um of Metal2 to the sample clock drivers
+
+* Sample clocks
+* ckn opens the nmos side of every latch and ckp the pmos side. ckn comes from one inverter and ckp
+* from two faster ones, sized so that both cross mid-supply together and even and odd taps sample at
+* the same instant.
+XMKAP ckn ckr vdd vdd sg13_lv_pmos w=5.6u l=0.13u ng=2 as=1.904p ad=1.064p ps=12.56u pd=6.36u ; slow enough to match the two stages of ckp
+XMKAN ckn ckr vss vss sg13_lv_nmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; half the pmos
+XMKBP ckr_b ckr vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; fanout about 3 into the ckp driver
+XMKBN ckr_b ckr vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; half the pmos
+XMKCP ckp ckr_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=3.04p ps=26.04u pd=17.52u ; drives 180 latch clock gates and the ckp wire
+XMKCN ckp ckr_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; half the pmos
+Cw_ckp ckp vss 54f ; about 540 um of Metal2 along 180 latches at a 3 um pitch
+Cw_ckn ckn vss 54f ; the same run beside ckp
 
 * Delay line
 Xtap0 fref_b t0 vdd vss tdc_tap
@@ -248,191 +262,192 @@ Xtap179 t178 t179 vdd vss tdc_tap
 Xtap180 t179 t180 vdd vss tdc_tap
 
 * Tap 180 load
-* Tap 180 only feeds flop 179, so a spare inverter and one input-sized gate give it the load of every other tap.
+* Tap 180 is there only as the load of tap 179. A spare inverter and one latch input give it the load of every other tap.
 Xspare t180 spare vdd vss tdc_tap
-XMSPARE vss t180 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; same gate as a flop input
+XMSPAREP vdd t180 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; same gate as a latch input
+XMSPAREN vss t180 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; same gate as a latch input
 
-* Flop bank
-* Even taps fall and odd taps rise behind a rising FREF_B edge, so the inputs swap on alternate flops
-* to make q(i) high once the edge has passed tap i.
-Xflop0 t1 t0 ckr q0 vdd vss tdc_flop
-Xflop1 t1 t2 ckr q1 vdd vss tdc_flop
-Xflop2 t3 t2 ckr q2 vdd vss tdc_flop
-Xflop3 t3 t4 ckr q3 vdd vss tdc_flop
-Xflop4 t5 t4 ckr q4 vdd vss tdc_flop
-Xflop5 t5 t6 ckr q5 vdd vss tdc_flop
-Xflop6 t7 t6 ckr q6 vdd vss tdc_flop
-Xflop7 t7 t8 ckr q7 vdd vss tdc_flop
-Xflop8 t9 t8 ckr q8 vdd vss tdc_flop
-Xflop9 t9 t10 ckr q9 vdd vss tdc_flop
-Xflop10 t11 t10 ckr q10 vdd vss tdc_flop
-Xflop11 t11 t12 ckr q11 vdd vss tdc_flop
-Xflop12 t13 t12 ckr q12 vdd vss tdc_flop
-Xflop13 t13 t14 ckr q13 vdd vss tdc_flop
-Xflop14 t15 t14 ckr q14 vdd vss tdc_flop
-Xflop15 t15 t16 ckr q15 vdd vss tdc_flop
-Xflop16 t17 t16 ckr q16 vdd vss tdc_flop
-Xflop17 t17 t18 ckr q17 vdd vss tdc_flop
-Xflop18 t19 t18 ckr q18 vdd vss tdc_flop
-Xflop19 t19 t20 ckr q19 vdd vss tdc_flop
-Xflop20 t21 t20 ckr q20 vdd vss tdc_flop
-Xflop21 t21 t22 ckr q21 vdd vss tdc_flop
-Xflop22 t23 t22 ckr q22 vdd vss tdc_flop
-Xflop23 t23 t24 ckr q23 vdd vss tdc_flop
-Xflop24 t25 t24 ckr q24 vdd vss tdc_flop
-Xflop25 t25 t26 ckr q25 vdd vss tdc_flop
-Xflop26 t27 t26 ckr q26 vdd vss tdc_flop
-Xflop27 t27 t28 ckr q27 vdd vss tdc_flop
-Xflop28 t29 t28 ckr q28 vdd vss tdc_flop
-Xflop29 t29 t30 ckr q29 vdd vss tdc_flop
-Xflop30 t31 t30 ckr q30 vdd vss tdc_flop
-Xflop31 t31 t32 ckr q31 vdd vss tdc_flop
-Xflop32 t33 t32 ckr q32 vdd vss tdc_flop
-Xflop33 t33 t34 ckr q33 vdd vss tdc_flop
-Xflop34 t35 t34 ckr q34 vdd vss tdc_flop
-Xflop35 t35 t36 ckr q35 vdd vss tdc_flop
-Xflop36 t37 t36 ckr q36 vdd vss tdc_flop
-Xflop37 t37 t38 ckr q37 vdd vss tdc_flop
-Xflop38 t39 t38 ckr q38 vdd vss tdc_flop
-Xflop39 t39 t40 ckr q39 vdd vss tdc_flop
-Xflop40 t41 t40 ckr q40 vdd vss tdc_flop
-Xflop41 t41 t42 ckr q41 vdd vss tdc_flop
-Xflop42 t43 t42 ckr q42 vdd vss tdc_flop
-Xflop43 t43 t44 ckr q43 vdd vss tdc_flop
-Xflop44 t45 t44 ckr q44 vdd vss tdc_flop
-Xflop45 t45 t46 ckr q45 vdd vss tdc_flop
-Xflop46 t47 t46 ckr q46 vdd vss tdc_flop
-Xflop47 t47 t48 ckr q47 vdd vss tdc_flop
-Xflop48 t49 t48 ckr q48 vdd vss tdc_flop
-Xflop49 t49 t50 ckr q49 vdd vss tdc_flop
-Xflop50 t51 t50 ckr q50 vdd vss tdc_flop
-Xflop51 t51 t52 ckr q51 vdd vss tdc_flop
-Xflop52 t53 t52 ckr q52 vdd vss tdc_flop
-Xflop53 t53 t54 ckr q53 vdd vss tdc_flop
-Xflop54 t55 t54 ckr q54 vdd vss tdc_flop
-Xflop55 t55 t56 ckr q55 vdd vss tdc_flop
-Xflop56 t57 t56 ckr q56 vdd vss tdc_flop
-Xflop57 t57 t58 ckr q57 vdd vss tdc_flop
-Xflop58 t59 t58 ckr q58 vdd vss tdc_flop
-Xflop59 t59 t60 ckr q59 vdd vss tdc_flop
-Xflop60 t61 t60 ckr q60 vdd vss tdc_flop
-Xflop61 t61 t62 ckr q61 vdd vss tdc_flop
-Xflop62 t63 t62 ckr q62 vdd vss tdc_flop
-Xflop63 t63 t64 ckr q63 vdd vss tdc_flop
-Xflop64 t65 t64 ckr q64 vdd vss tdc_flop
-Xflop65 t65 t66 ckr q65 vdd vss tdc_flop
-Xflop66 t67 t66 ckr q66 vdd vss tdc_flop
-Xflop67 t67 t68 ckr q67 vdd vss tdc_flop
-Xflop68 t69 t68 ckr q68 vdd vss tdc_flop
-Xflop69 t69 t70 ckr q69 vdd vss tdc_flop
-Xflop70 t71 t70 ckr q70 vdd vss tdc_flop
-Xflop71 t71 t72 ckr q71 vdd vss tdc_flop
-Xflop72 t73 t72 ckr q72 vdd vss tdc_flop
-Xflop73 t73 t74 ckr q73 vdd vss tdc_flop
-Xflop74 t75 t74 ckr q74 vdd vss tdc_flop
-Xflop75 t75 t76 ckr q75 vdd vss tdc_flop
-Xflop76 t77 t76 ckr q76 vdd vss tdc_flop
-Xflop77 t77 t78 ckr q77 vdd vss tdc_flop
-Xflop78 t79 t78 ckr q78 vdd vss tdc_flop
-Xflop79 t79 t80 ckr q79 vdd vss tdc_flop
-Xflop80 t81 t80 ckr q80 vdd vss tdc_flop
-Xflop81 t81 t82 ckr q81 vdd vss tdc_flop
-Xflop82 t83 t82 ckr q82 vdd vss tdc_flop
-Xflop83 t83 t84 ckr q83 vdd vss tdc_flop
-Xflop84 t85 t84 ckr q84 vdd vss tdc_flop
-Xflop85 t85 t86 ckr q85 vdd vss tdc_flop
-Xflop86 t87 t86 ckr q86 vdd vss tdc_flop
-Xflop87 t87 t88 ckr q87 vdd vss tdc_flop
-Xflop88 t89 t88 ckr q88 vdd vss tdc_flop
-Xflop89 t89 t90 ckr q89 vdd vss tdc_flop
-Xflop90 t91 t90 ckr q90 vdd vss tdc_flop
-Xflop91 t91 t92 ckr q91 vdd vss tdc_flop
-Xflop92 t93 t92 ckr q92 vdd vss tdc_flop
-Xflop93 t93 t94 ckr q93 vdd vss tdc_flop
-Xflop94 t95 t94 ckr q94 vdd vss tdc_flop
-Xflop95 t95 t96 ckr q95 vdd vss tdc_flop
-Xflop96 t97 t96 ckr q96 vdd vss tdc_flop
-Xflop97 t97 t98 ckr q97 vdd vss tdc_flop
-Xflop98 t99 t98 ckr q98 vdd vss tdc_flop
-Xflop99 t99 t100 ckr q99 vdd vss tdc_flop
-Xflop100 t101 t100 ckr q100 vdd vss tdc_flop
-Xflop101 t101 t102 ckr q101 vdd vss tdc_flop
-Xflop102 t103 t102 ckr q102 vdd vss tdc_flop
-Xflop103 t103 t104 ckr q103 vdd vss tdc_flop
-Xflop104 t105 t104 ckr q104 vdd vss tdc_flop
-Xflop105 t105 t106 ckr q105 vdd vss tdc_flop
-Xflop106 t107 t106 ckr q106 vdd vss tdc_flop
-Xflop107 t107 t108 ckr q107 vdd vss tdc_flop
-Xflop108 t109 t108 ckr q108 vdd vss tdc_flop
-Xflop109 t109 t110 ckr q109 vdd vss tdc_flop
-Xflop110 t111 t110 ckr q110 vdd vss tdc_flop
-Xflop111 t111 t112 ckr q111 vdd vss tdc_flop
-Xflop112 t113 t112 ckr q112 vdd vss tdc_flop
-Xflop113 t113 t114 ckr q113 vdd vss tdc_flop
-Xflop114 t115 t114 ckr q114 vdd vss tdc_flop
-Xflop115 t115 t116 ckr q115 vdd vss tdc_flop
-Xflop116 t117 t116 ckr q116 vdd vss tdc_flop
-Xflop117 t117 t118 ckr q117 vdd vss tdc_flop
-Xflop118 t119 t118 ckr q118 vdd vss tdc_flop
-Xflop119 t119 t120 ckr q119 vdd vss tdc_flop
-Xflop120 t121 t120 ckr q120 vdd vss tdc_flop
-Xflop121 t121 t122 ckr q121 vdd vss tdc_flop
-Xflop122 t123 t122 ckr q122 vdd vss tdc_flop
-Xflop123 t123 t124 ckr q123 vdd vss tdc_flop
-Xflop124 t125 t124 ckr q124 vdd vss tdc_flop
-Xflop125 t125 t126 ckr q125 vdd vss tdc_flop
-Xflop126 t127 t126 ckr q126 vdd vss tdc_flop
-Xflop127 t127 t128 ckr q127 vdd vss tdc_flop
-Xflop128 t129 t128 ckr q128 vdd vss tdc_flop
-Xflop129 t129 t130 ckr q129 vdd vss tdc_flop
-Xflop130 t131 t130 ckr q130 vdd vss tdc_flop
-Xflop131 t131 t132 ckr q131 vdd vss tdc_flop
-Xflop132 t133 t132 ckr q132 vdd vss tdc_flop
-Xflop133 t133 t134 ckr q133 vdd vss tdc_flop
-Xflop134 t135 t134 ckr q134 vdd vss tdc_flop
-Xflop135 t135 t136 ckr q135 vdd vss tdc_flop
-Xflop136 t137 t136 ckr q136 vdd vss tdc_flop
-Xflop137 t137 t138 ckr q137 vdd vss tdc_flop
-Xflop138 t139 t138 ckr q138 vdd vss tdc_flop
-Xflop139 t139 t140 ckr q139 vdd vss tdc_flop
-Xflop140 t141 t140 ckr q140 vdd vss tdc_flop
-Xflop141 t141 t142 ckr q141 vdd vss tdc_flop
-Xflop142 t143 t142 ckr q142 vdd vss tdc_flop
-Xflop143 t143 t144 ckr q143 vdd vss tdc_flop
-Xflop144 t145 t144 ckr q144 vdd vss tdc_flop
-Xflop145 t145 t146 ckr q145 vdd vss tdc_flop
-Xflop146 t147 t146 ckr q146 vdd vss tdc_flop
-Xflop147 t147 t148 ckr q147 vdd vss tdc_flop
-Xflop148 t149 t148 ckr q148 vdd vss tdc_flop
-Xflop149 t149 t150 ckr q149 vdd vss tdc_flop
-Xflop150 t151 t150 ckr q150 vdd vss tdc_flop
-Xflop151 t151 t152 ckr q151 vdd vss tdc_flop
-Xflop152 t153 t152 ckr q152 vdd vss tdc_flop
-Xflop153 t153 t154 ckr q153 vdd vss tdc_flop
-Xflop154 t155 t154 ckr q154 vdd vss tdc_flop
-Xflop155 t155 t156 ckr q155 vdd vss tdc_flop
-Xflop156 t157 t156 ckr q156 vdd vss tdc_flop
-Xflop157 t157 t158 ckr q157 vdd vss tdc_flop
-Xflop158 t159 t158 ckr q158 vdd vss tdc_flop
-Xflop159 t159 t160 ckr q159 vdd vss tdc_flop
-Xflop160 t161 t160 ckr q160 vdd vss tdc_flop
-Xflop161 t161 t162 ckr q161 vdd vss tdc_flop
-Xflop162 t163 t162 ckr q162 vdd vss tdc_flop
-Xflop163 t163 t164 ckr q163 vdd vss tdc_flop
-Xflop164 t165 t164 ckr q164 vdd vss tdc_flop
-Xflop165 t165 t166 ckr q165 vdd vss tdc_flop
-Xflop166 t167 t166 ckr q166 vdd vss tdc_flop
-Xflop167 t167 t168 ckr q167 vdd vss tdc_flop
-Xflop168 t169 t168 ckr q168 vdd vss tdc_flop
-Xflop169 t169 t170 ckr q169 vdd vss tdc_flop
-Xflop170 t171 t170 ckr q170 vdd vss tdc_flop
-Xflop171 t171 t172 ckr q171 vdd vss tdc_flop
-Xflop172 t173 t172 ckr q172 vdd vss tdc_flop
-Xflop173 t173 t174 ckr q173 vdd vss tdc_flop
-Xflop174 t175 t174 ckr q174 vdd vss tdc_flop
-Xflop175 t175 t176 ckr q175 vdd vss tdc_flop
-Xflop176 t177 t176 ckr q176 vdd vss tdc_flop
-Xflop177 t177 t178 ckr q177 vdd vss tdc_flop
-Xflop178 t179 t178 ckr q178 vdd vss tdc_flop
-Xflop179 t179 t180 ckr q179 vdd vss tdc_flop
+* Sample bank
+* Even taps fall and odd taps rise behind a rising FREF_B edge, so the odd latches carry an output
+* inverter to make q(i) high once the edge has passed tap i.
+Xlatch0 t0 ckp ckn q0 vdd vss tdc_latch
+Xlatch1 t1 ckp ckn q1 vdd vss tdc_latch_buffered
+Xlatch2 t2 ckp ckn q2 vdd vss tdc_latch
+Xlatch3 t3 ckp ckn q3 vdd vss tdc_latch_buffered
+Xlatch4 t4 ckp ckn q4 vdd vss tdc_latch
+Xlatch5 t5 ckp ckn q5 vdd vss tdc_latch_buffered
+Xlatch6 t6 ckp ckn q6 vdd vss tdc_latch
+Xlatch7 t7 ckp ckn q7 vdd vss tdc_latch_buffered
+Xlatch8 t8 ckp ckn q8 vdd vss tdc_latch
+Xlatch9 t9 ckp ckn q9 vdd vss tdc_latch_buffered
+Xlatch10 t10 ckp ckn q10 vdd vss tdc_latch
+Xlatch11 t11 ckp ckn q11 vdd vss tdc_latch_buffered
+Xlatch12 t12 ckp ckn q12 vdd vss tdc_latch
+Xlatch13 t13 ckp ckn q13 vdd vss tdc_latch_buffered
+Xlatch14 t14 ckp ckn q14 vdd vss tdc_latch
+Xlatch15 t15 ckp ckn q15 vdd vss tdc_latch_buffered
+Xlatch16 t16 ckp ckn q16 vdd vss tdc_latch
+Xlatch17 t17 ckp ckn q17 vdd vss tdc_latch_buffered
+Xlatch18 t18 ckp ckn q18 vdd vss tdc_latch
+Xlatch19 t19 ckp ckn q19 vdd vss tdc_latch_buffered
+Xlatch20 t20 ckp ckn q20 vdd vss tdc_latch
+Xlatch21 t21 ckp ckn q21 vdd vss tdc_latch_buffered
+Xlatch22 t22 ckp ckn q22 vdd vss tdc_latch
+Xlatch23 t23 ckp ckn q23 vdd vss tdc_latch_buffered
+Xlatch24 t24 ckp ckn q24 vdd vss tdc_latch
+Xlatch25 t25 ckp ckn q25 vdd vss tdc_latch_buffered
+Xlatch26 t26 ckp ckn q26 vdd vss tdc_latch
+Xlatch27 t27 ckp ckn q27 vdd vss tdc_latch_buffered
+Xlatch28 t28 ckp ckn q28 vdd vss tdc_latch
+Xlatch29 t29 ckp ckn q29 vdd vss tdc_latch_buffered
+Xlatch30 t30 ckp ckn q30 vdd vss tdc_latch
+Xlatch31 t31 ckp ckn q31 vdd vss tdc_latch_buffered
+Xlatch32 t32 ckp ckn q32 vdd vss tdc_latch
+Xlatch33 t33 ckp ckn q33 vdd vss tdc_latch_buffered
+Xlatch34 t34 ckp ckn q34 vdd vss tdc_latch
+Xlatch35 t35 ckp ckn q35 vdd vss tdc_latch_buffered
+Xlatch36 t36 ckp ckn q36 vdd vss tdc_latch
+Xlatch37 t37 ckp ckn q37 vdd vss tdc_latch_buffered
+Xlatch38 t38 ckp ckn q38 vdd vss tdc_latch
+Xlatch39 t39 ckp ckn q39 vdd vss tdc_latch_buffered
+Xlatch40 t40 ckp ckn q40 vdd vss tdc_latch
+Xlatch41 t41 ckp ckn q41 vdd vss tdc_latch_buffered
+Xlatch42 t42 ckp ckn q42 vdd vss tdc_latch
+Xlatch43 t43 ckp ckn q43 vdd vss tdc_latch_buffered
+Xlatch44 t44 ckp ckn q44 vdd vss tdc_latch
+Xlatch45 t45 ckp ckn q45 vdd vss tdc_latch_buffered
+Xlatch46 t46 ckp ckn q46 vdd vss tdc_latch
+Xlatch47 t47 ckp ckn q47 vdd vss tdc_latch_buffered
+Xlatch48 t48 ckp ckn q48 vdd vss tdc_latch
+Xlatch49 t49 ckp ckn q49 vdd vss tdc_latch_buffered
+Xlatch50 t50 ckp ckn q50 vdd vss tdc_latch
+Xlatch51 t51 ckp ckn q51 vdd vss tdc_latch_buffered
+Xlatch52 t52 ckp ckn q52 vdd vss tdc_latch
+Xlatch53 t53 ckp ckn q53 vdd vss tdc_latch_buffered
+Xlatch54 t54 ckp ckn q54 vdd vss tdc_latch
+Xlatch55 t55 ckp ckn q55 vdd vss tdc_latch_buffered
+Xlatch56 t56 ckp ckn q56 vdd vss tdc_latch
+Xlatch57 t57 ckp ckn q57 vdd vss tdc_latch_buffered
+Xlatch58 t58 ckp ckn q58 vdd vss tdc_latch
+Xlatch59 t59 ckp ckn q59 vdd vss tdc_latch_buffered
+Xlatch60 t60 ckp ckn q60 vdd vss tdc_latch
+Xlatch61 t61 ckp ckn q61 vdd vss tdc_latch_buffered
+Xlatch62 t62 ckp ckn q62 vdd vss tdc_latch
+Xlatch63 t63 ckp ckn q63 vdd vss tdc_latch_buffered
+Xlatch64 t64 ckp ckn q64 vdd vss tdc_latch
+Xlatch65 t65 ckp ckn q65 vdd vss tdc_latch_buffered
+Xlatch66 t66 ckp ckn q66 vdd vss tdc_latch
+Xlatch67 t67 ckp ckn q67 vdd vss tdc_latch_buffered
+Xlatch68 t68 ckp ckn q68 vdd vss tdc_latch
+Xlatch69 t69 ckp ckn q69 vdd vss tdc_latch_buffered
+Xlatch70 t70 ckp ckn q70 vdd vss tdc_latch
+Xlatch71 t71 ckp ckn q71 vdd vss tdc_latch_buffered
+Xlatch72 t72 ckp ckn q72 vdd vss tdc_latch
+Xlatch73 t73 ckp ckn q73 vdd vss tdc_latch_buffered
+Xlatch74 t74 ckp ckn q74 vdd vss tdc_latch
+Xlatch75 t75 ckp ckn q75 vdd vss tdc_latch_buffered
+Xlatch76 t76 ckp ckn q76 vdd vss tdc_latch
+Xlatch77 t77 ckp ckn q77 vdd vss tdc_latch_buffered
+Xlatch78 t78 ckp ckn q78 vdd vss tdc_latch
+Xlatch79 t79 ckp ckn q79 vdd vss tdc_latch_buffered
+Xlatch80 t80 ckp ckn q80 vdd vss tdc_latch
+Xlatch81 t81 ckp ckn q81 vdd vss tdc_latch_buffered
+Xlatch82 t82 ckp ckn q82 vdd vss tdc_latch
+Xlatch83 t83 ckp ckn q83 vdd vss tdc_latch_buffered
+Xlatch84 t84 ckp ckn q84 vdd vss tdc_latch
+Xlatch85 t85 ckp ckn q85 vdd vss tdc_latch_buffered
+Xlatch86 t86 ckp ckn q86 vdd vss tdc_latch
+Xlatch87 t87 ckp ckn q87 vdd vss tdc_latch_buffered
+Xlatch88 t88 ckp ckn q88 vdd vss tdc_latch
+Xlatch89 t89 ckp ckn q89 vdd vss tdc_latch_buffered
+Xlatch90 t90 ckp ckn q90 vdd vss tdc_latch
+Xlatch91 t91 ckp ckn q91 vdd vss tdc_latch_buffered
+Xlatch92 t92 ckp ckn q92 vdd vss tdc_latch
+Xlatch93 t93 ckp ckn q93 vdd vss tdc_latch_buffered
+Xlatch94 t94 ckp ckn q94 vdd vss tdc_latch
+Xlatch95 t95 ckp ckn q95 vdd vss tdc_latch_buffered
+Xlatch96 t96 ckp ckn q96 vdd vss tdc_latch
+Xlatch97 t97 ckp ckn q97 vdd vss tdc_latch_buffered
+Xlatch98 t98 ckp ckn q98 vdd vss tdc_latch
+Xlatch99 t99 ckp ckn q99 vdd vss tdc_latch_buffered
+Xlatch100 t100 ckp ckn q100 vdd vss tdc_latch
+Xlatch101 t101 ckp ckn q101 vdd vss tdc_latch_buffered
+Xlatch102 t102 ckp ckn q102 vdd vss tdc_latch
+Xlatch103 t103 ckp ckn q103 vdd vss tdc_latch_buffered
+Xlatch104 t104 ckp ckn q104 vdd vss tdc_latch
+Xlatch105 t105 ckp ckn q105 vdd vss tdc_latch_buffered
+Xlatch106 t106 ckp ckn q106 vdd vss tdc_latch
+Xlatch107 t107 ckp ckn q107 vdd vss tdc_latch_buffered
+Xlatch108 t108 ckp ckn q108 vdd vss tdc_latch
+Xlatch109 t109 ckp ckn q109 vdd vss tdc_latch_buffered
+Xlatch110 t110 ckp ckn q110 vdd vss tdc_latch
+Xlatch111 t111 ckp ckn q111 vdd vss tdc_latch_buffered
+Xlatch112 t112 ckp ckn q112 vdd vss tdc_latch
+Xlatch113 t113 ckp ckn q113 vdd vss tdc_latch_buffered
+Xlatch114 t114 ckp ckn q114 vdd vss tdc_latch
+Xlatch115 t115 ckp ckn q115 vdd vss tdc_latch_buffered
+Xlatch116 t116 ckp ckn q116 vdd vss tdc_latch
+Xlatch117 t117 ckp ckn q117 vdd vss tdc_latch_buffered
+Xlatch118 t118 ckp ckn q118 vdd vss tdc_latch
+Xlatch119 t119 ckp ckn q119 vdd vss tdc_latch_buffered
+Xlatch120 t120 ckp ckn q120 vdd vss tdc_latch
+Xlatch121 t121 ckp ckn q121 vdd vss tdc_latch_buffered
+Xlatch122 t122 ckp ckn q122 vdd vss tdc_latch
+Xlatch123 t123 ckp ckn q123 vdd vss tdc_latch_buffered
+Xlatch124 t124 ckp ckn q124 vdd vss tdc_latch
+Xlatch125 t125 ckp ckn q125 vdd vss tdc_latch_buffered
+Xlatch126 t126 ckp ckn q126 vdd vss tdc_latch
+Xlatch127 t127 ckp ckn q127 vdd vss tdc_latch_buffered
+Xlatch128 t128 ckp ckn q128 vdd vss tdc_latch
+Xlatch129 t129 ckp ckn q129 vdd vss tdc_latch_buffered
+Xlatch130 t130 ckp ckn q130 vdd vss tdc_latch
+Xlatch131 t131 ckp ckn q131 vdd vss tdc_latch_buffered
+Xlatch132 t132 ckp ckn q132 vdd vss tdc_latch
+Xlatch133 t133 ckp ckn q133 vdd vss tdc_latch_buffered
+Xlatch134 t134 ckp ckn q134 vdd vss tdc_latch
+Xlatch135 t135 ckp ckn q135 vdd vss tdc_latch_buffered
+Xlatch136 t136 ckp ckn q136 vdd vss tdc_latch
+Xlatch137 t137 ckp ckn q137 vdd vss tdc_latch_buffered
+Xlatch138 t138 ckp ckn q138 vdd vss tdc_latch
+Xlatch139 t139 ckp ckn q139 vdd vss tdc_latch_buffered
+Xlatch140 t140 ckp ckn q140 vdd vss tdc_latch
+Xlatch141 t141 ckp ckn q141 vdd vss tdc_latch_buffered
+Xlatch142 t142 ckp ckn q142 vdd vss tdc_latch
+Xlatch143 t143 ckp ckn q143 vdd vss tdc_latch_buffered
+Xlatch144 t144 ckp ckn q144 vdd vss tdc_latch
+Xlatch145 t145 ckp ckn q145 vdd vss tdc_latch_buffered
+Xlatch146 t146 ckp ckn q146 vdd vss tdc_latch
+Xlatch147 t147 ckp ckn q147 vdd vss tdc_latch_buffered
+Xlatch148 t148 ckp ckn q148 vdd vss tdc_latch
+Xlatch149 t149 ckp ckn q149 vdd vss tdc_latch_buffered
+Xlatch150 t150 ckp ckn q150 vdd vss tdc_latch
+Xlatch151 t151 ckp ckn q151 vdd vss tdc_latch_buffered
+Xlatch152 t152 ckp ckn q152 vdd vss tdc_latch
+Xlatch153 t153 ckp ckn q153 vdd vss tdc_latch_buffered
+Xlatch154 t154 ckp ckn q154 vdd vss tdc_latch
+Xlatch155 t155 ckp ckn q155 vdd vss tdc_latch_buffered
+Xlatch156 t156 ckp ckn q156 vdd vss tdc_latch
+Xlatch157 t157 ckp ckn q157 vdd vss tdc_latch_buffered
+Xlatch158 t158 ckp ckn q158 vdd vss tdc_latch
+Xlatch159 t159 ckp ckn q159 vdd vss tdc_latch_buffered
+Xlatch160 t160 ckp ckn q160 vdd vss tdc_latch
+Xlatch161 t161 ckp ckn q161 vdd vss tdc_latch_buffered
+Xlatch162 t162 ckp ckn q162 vdd vss tdc_latch
+Xlatch163 t163 ckp ckn q163 vdd vss tdc_latch_buffered
+Xlatch164 t164 ckp ckn q164 vdd vss tdc_latch
+Xlatch165 t165 ckp ckn q165 vdd vss tdc_latch_buffered
+Xlatch166 t166 ckp ckn q166 vdd vss tdc_latch
+Xlatch167 t167 ckp ckn q167 vdd vss tdc_latch_buffered
+Xlatch168 t168 ckp ckn q168 vdd vss tdc_latch
+Xlatch169 t169 ckp ckn q169 vdd vss tdc_latch_buffered
+Xlatch170 t170 ckp ckn q170 vdd vss tdc_latch
+Xlatch171 t171 ckp ckn q171 vdd vss tdc_latch_buffered
+Xlatch172 t172 ckp ckn q172 vdd vss tdc_latch
+Xlatch173 t173 ckp ckn q173 vdd vss tdc_latch_buffered
+Xlatch174 t174 ckp ckn q174 vdd vss tdc_latch
+Xlatch175 t175 ckp ckn q175 vdd vss tdc_latch_buffered
+Xlatch176 t176 ckp ckn q176 vdd vss tdc_latch
+Xlatch177 t177 ckp ckn q177 vdd vss tdc_latch_buffered
+Xlatch178 t178 ckp ckn q178 vdd vss tdc_latch
+Xlatch179 t179 ckp ckn q179 vdd vss tdc_latch_buffered
 .ends tdc

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from clockgen.benches import loop, loopdeck
@@ -127,3 +128,44 @@ def test_schedule_moves_every_edge_from_the_step_on():
     shift = [b - a for a, b in zip(plain.edges, late.edges)]
     assert shift[:plain.k0 + 2] == pytest.approx([0.0] * (plain.k0 + 2), abs=1e-18)
     assert shift[plain.k0 + 2:] == pytest.approx([1e-9] * (len(shift) - plain.k0 - 2), abs=1e-18)
+
+
+def dither_record(state, k0, edges, vdd=1.2, skip=0):
+    """Reference edges and a dith waveform whose bit after edge j is the generator's bit j - k0."""
+    from clockgen.model import Prbs
+
+    fref = np.array([index * loop.REFERENCE_PERIOD for index in range(k0 + edges)])
+    generator = Prbs(state)
+    for _ in range(skip):
+        generator.step()
+    bits = [0] * k0 + [generator.step() for _ in range(edges)]
+    time = np.arange(0, fref[-1] + loop.REFERENCE_PERIOD, 0.5e-9)
+    # dith settles 0.5 ns after its edge
+    index = np.clip(np.searchsorted(fref, time - 0.5e-9, side="right") - 1, 0, None)
+    return fref, {"time": time, "v(dith)": np.array(bits)[index] * vdd}
+
+
+class Supply:
+    vdd = 1.2
+
+
+def test_dither_state_is_read_on_the_wake_edge():
+    k0, edges = 5, loop.STEP_EDGE + loop.WINDOW + 1
+    fref, data = dither_record(0x2B6C, k0, edges)
+    assert loop.dither_state(data, Supply(), fref, k0) == 0x2B6C
+    # the relock run stops about 2 ns after the window's last edge
+    end = data["time"] <= fref[k0 + loop.STEP_EDGE + loop.WINDOW] + 2e-9
+    assert loop.dither_state({"time": data["time"][end], "v(dith)": data["v(dith)"][end]}, Supply(), fref, k0) == 0x2B6C
+    # one edge later gives the state one step on, so an edge swapped for its neighbour is caught
+    fref, data = dither_record(0x2B6C, k0, edges, skip=1)
+    assert loop.dither_state(data, Supply(), fref, k0) != 0x2B6C
+
+
+def test_dither_state_fails_on_a_short_or_stuck_record():
+    k0, edges = 5, loop.STEP_EDGE + loop.WINDOW + 1
+    fref, data = dither_record(0x2B6C, k0, edges)
+    short = {"time": data["time"][data["time"] < fref[-3]], "v(dith)": data["v(dith)"][data["time"] < fref[-3]]}
+    with pytest.raises(loop.SimulationError):
+        loop.dither_state(short, Supply(), fref, k0)
+    with pytest.raises(ValueError):
+        loop.dither_state({"time": data["time"], "v(dith)": data["v(dith)"] * 0}, Supply(), fref, k0)

@@ -54,7 +54,7 @@ def test_plant_capture_at_wake_and_after_a_late_edge():
     assert model.q_word(second.q) == (1 << second.taps) - 1
 
 
-def test_plant_holds_the_count_and_precharges_q_while_stopped():
+def test_plant_holds_the_count_and_reads_all_ones_while_stopped():
     plant = model.Plant(flat_table(2e-9), 30e-12, 10)
     running = plant.edge(1, 0, 0, 0)
     stopped = plant.edge(0, 0, 0, 0)
@@ -125,6 +125,28 @@ def test_prbs_matches_the_lfsr_and_its_enable():
     assert sum(bits[:32767]) == 16384
     assert bits[0] == (model.PRBS_SEED >> 14) & 1
     assert not any(model.Prbs(enable=False).step() for _ in range(100))
+
+
+def test_prbs_state_is_found_from_its_bits():
+    for state in (model.PRBS_SEED, 0x0001, 0x7FFF, 0x2B6C):
+        prbs = model.Prbs(state)
+        assert model.Prbs.state_of([prbs.step() for _ in range(24)]) == state
+    # a state one step on is another answer, so the first edge is the one found
+    prbs = model.Prbs()
+    prbs.step()
+    assert model.Prbs.state_of([prbs.step() for _ in range(20)]) != model.PRBS_SEED
+
+
+def test_prbs_state_refuses_short_garbled_or_stuck_bits():
+    bits = [model.Prbs().step() for _ in range(24)]
+    with pytest.raises(ValueError):
+        model.Prbs.state_of(bits[:14])
+    with pytest.raises(ValueError):
+        model.Prbs.state_of(bits[:20] + [1 - bits[20]] + bits[21:])
+    with pytest.raises(ValueError):
+        model.Prbs.state_of([0] * 20)
+    with pytest.raises(ValueError):
+        model.Prbs.state_of(bits[:19] + [2])
 
 
 # loop

@@ -102,7 +102,7 @@ class Slot:
         self.expect, self.window = expect, window
 
 
-def _open_ring(setting, name, slots, stop, taps=()):
+def _open_ring(setting, name, slots, stop, taps=(), max_step=MAX_STEP):
     """Rise and fall delays of every slot from fin to fout, and from fin to va and to the A tap if asked.
 
     A rising fin gives a falling p0, a rising va and a falling fout.
@@ -143,7 +143,7 @@ def _open_ring(setting, name, slots, stop, taps=()):
             "Cfo_y fo_y 0 8f",
             "Cw_fout fout 0 3f",
             "",
-            f".tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
+            f".tran {max_step:g} {stop:.6g} 0 {max_step:g}",
             ".save " + " ".join(saved),
             ""]
 
@@ -289,13 +289,13 @@ def _coarse_runs(setting, name, fines, pilot, shortest):
     return result, cpu
 
 
-def _fine_run(setting, name, k, table, shortest):
+def _fine_run(setting, name, k, table, shortest, max_step=MAX_STEP):
     """Rows for F = 0 to 255 at coarse code k, from one transient."""
     codes = [(k, 0)] * LEADS + [(k, f) for f in range(FINE_CODES)]
     estimates = [_interpolate(table, k, f) for _, f in codes]
     reach = [None] + [estimate["va_f"] for estimate in estimates[1:]]
     slots, stop = _pipeline(codes, estimates, _pulse(shortest), reach)
-    rows, cpu = _open_ring(setting, name, slots, stop)
+    rows, cpu = _open_ring(setting, name, slots, stop, max_step=max_step)
     return rows[LEADS:], cpu
 
 
@@ -318,13 +318,13 @@ def coarse_sweep(setting, f):
     return _periods(result[f])
 
 
-def fine_sweep(setting, k):
+def fine_sweep(setting, k, max_step=MAX_STEP):
     """Open-ring periods in seconds for F = 0 to 255 at coarse code k."""
     ends = [(k, 0), (k, FINE_CODES - 1)]
     rows, pilot_cpu = _pilot(setting, f"dco_fine_k{k}_pilot", ends, [_default_bound(k)] * 2)
     table = {code: row for code, row in zip(ends, rows)}
     shortest = rows[0]["rise"] + rows[0]["fall"]
-    result, cpu = _fine_run(setting, f"dco_fine_k{k}", k, table, shortest)
+    result, cpu = _fine_run(setting, f"dco_fine_k{k}", k, table, shortest, max_step)
     fine_sweep.cpu_s = pilot_cpu + cpu
     return _periods(result)
 

@@ -1,5 +1,5 @@
-"""Closed-loop bench on transistors: retained codes measured on the loop deck, then the lock run, or with the
-argument relock the relock run."""
+"""Closed-loop bench on transistors: retained codes measured on the loop deck, then the lock run and the relock
+run side by side."""
 
 import sys
 import time
@@ -252,8 +252,8 @@ def retained_code(setting, n, k, estimate, costs):
             "codes": sorted(measured), "code_runs": index + 1}
 
 
-PROBES = ["v(fref)", "v(ckv)", "v(ckr)", "v(clk_out)", "v(lock)", *(f"v(cnt{i})" for i in range(7)), "i(Vdd)",
-          "i(Vlogic)"]
+PROBES = ["v(fref)", "v(ckv)", "v(ckr)", "v(clk_out)", "v(lock)", "v(dith)", *(f"v(cnt{i})" for i in range(7)),
+          "i(Vdd)", "i(Vlogic)"]
 
 
 def lock_run(setting, preset, logic):
@@ -345,17 +345,33 @@ def relock_figures(data, setting, schedule):
         log(f"relock run: no settling time in the window, {error}")
         settle = overshoot = None
     errors, captures = count_check(data, setting, fref[k0], fref[k0 + STEP_EDGE + WINDOW])
-    return relock, settle, overshoot, errors, captures
+    return relock, settle, overshoot, errors, captures, dither_state(data, setting, fref, k0)
 
 
-def model_comparison(setting, preset, settle, overshoot, costs):
+def dither_state(data, setting, fref, k0):
+    """The logic's dither LFSR state on edge k0, from the dith bit it registered on each edge of the window.
+
+    The clock of the dither runs on every register write of the code-load as well, so the state on the wake
+    is not the reset seed, and the model must start its dither from the same state."""
+    from ..model import Prbs
+
+    time_axis, dith = data["time"], data["v(dith)"]
+    # The bit registered on edge j is read half a reference period later, before edge j + 1. The run may
+    # stop soon after the window's last edge, so its bit is left out.
+    samples = np.searchsorted(time_axis, fref[k0:k0 + STEP_EDGE + WINDOW] + REFERENCE_PERIOD / 2)
+    if samples[-1] >= len(time_axis):
+        raise SimulationError("relock run: the dither bits of the window run past the end of the run")
+    return Prbs.state_of(int(dith[sample] > setting.vdd / 2) for sample in samples)
+
+
+def model_table(setting, preset, costs):
     """Settling and overshoot errors of the transistors against the model's run of the same start, in %.
 
     The model's table holds the open-ring periods of MODEL_WINDOW codes either side of the retained code,
     measured as the model bench measures them, and fitted to the loop deck: the retained code gives N x FREF,
     and the mean step over the code runs' codes equals the one they measured. The open ring runs about 1 %
     off the loop deck, and its short launch pulses read fine steps low (see the note on the open-ring step
-    error), so only its shape around the code is kept. The logic's KDCO and TV are the ones the run loaded.
+    error), so only its shape around the code is kept.
     """
     from .. import model
     from . import model as model_bench
@@ -372,11 +388,22 @@ def model_comparison(setting, preset, settle, overshoot, costs):
     scale = preset["step"] / open_step
     table = model.DcoTable({preset["k"]: {f: REFERENCE_PERIOD / N + (p - at_code) * scale
                                           for f, p in zip(codes, values)}}, allow_reversed=True)
+    log(f"model table: open-ring steps scaled by {scale:.4f} to the loop deck's")
+    return table
+
+
+def model_comparison(preset, table, settle, overshoot, prbs_state):
+    """Settling and overshoot errors of the transistors against the model's run of the same start, in %.
+
+    The model's logic takes the KDCO and TV that the run loaded and the dither state the run had on its wake.
+    """
+    from .. import model
+
     reference = model.relock_response(table, preset["tap"], N, preset["k"], preset["f"], preset["kdco"],
-                                      preset["tv"], step=STEP, cycles=WINDOW)
+                                      preset["tv"], prbs_state=prbs_state, step=STEP, cycles=WINDOW)
     settle_error = abs(settle - reference.settle_cycles) / reference.settle_cycles * 100
     overshoot_error = abs(overshoot - reference.overshoot) / reference.overshoot * 100
-    return reference, scale, settle_error, overshoot_error
+    return reference, settle_error, overshoot_error
 
 
 def prepare(setting, costs):
@@ -409,11 +436,8 @@ def report_costs(costs):
     print(f"cpu_s = {costs.total():.0f}")
 
 
-def lock_bench(setting, costs):
-    """Lock, spur, power and count figures from the lock run."""
-    preset, logic = prepare(setting, costs)
-    (data, cpu, points), schedule = lock_run(setting, preset, logic)
-    costs.add("lock", cpu)
+def lock_figures_print(data, setting, schedule, points):
+    """Lock, spur, power and count figures from the lock run; returns the count errors."""
     lock_error, power, logic_mw, spur, count_errors, captures = lock_figures(data, setting, schedule)
     print(f"lock_error_ps = {lock_error:.2f}")
     # power_mw must count the logic from the flow's power report, so the analog part and the logic's
@@ -424,20 +448,16 @@ def lock_bench(setting, costs):
     print(f"count_errors = {count_errors}")
     print(f"count_captures = {captures}")
     print(f"lock_points = {points}")
-    report_costs(costs)
     if count_errors:
-        log(f"loop bench failed: {count_errors} of {captures} captured counts disagree with the CKV edges "
-            "between their CKR edges")
-        return 1
-    return 0
+        log(f"lock run: {count_errors} of {captures} captured counts disagree with the CKV edges between their "
+            "CKR edges")
+    return count_errors
 
 
-def relock_bench(setting, costs):
-    """Relock, settling and overshoot from the relock run, against the model's run of the same start."""
-    preset, logic = prepare(setting, costs)
-    (data, cpu, points), schedule = relock_run(setting, preset, logic)
-    costs.add("relock", cpu)
-    relock, settle, overshoot, count_errors, captures = relock_figures(data, setting, schedule)
+def relock_figures_print(data, setting, schedule, points, preset, table):
+    """Relock, settling and overshoot from the relock run, against the model's run of the same start.
+    Returns the number of failures (count errors, or no comparison with the model)."""
+    relock, settle, overshoot, count_errors, captures, prbs_state = relock_figures(data, setting, schedule)
     if relock is not None:
         print(f"relock_cycles = {relock}")
     else:
@@ -445,39 +465,63 @@ def relock_bench(setting, costs):
     if settle is not None:
         print(f"settle_cycles = {settle:.2f}")
         print(f"overshoot_pct = {overshoot * 100:.2f}")
-    print(f"count_errors = {count_errors}")
-    print(f"count_captures = {captures}")
+    print(f"relock_count_errors = {count_errors}")
+    print(f"relock_count_captures = {captures}")
     print(f"relock_points = {points}")
+    log(f"relock run: dither state {prbs_state:#06x} on the wake edge")
 
-    status = 0
+    failures = 0
     try:
         if settle is None:
             raise ValueError("the relock run gave no settling time")
-        reference, scale, settle_error, overshoot_error = model_comparison(setting, preset, settle, overshoot, costs)
-        log(f"model table: open-ring steps scaled by {scale:.4f} to the loop deck's")
+        reference, settle_error, overshoot_error = model_comparison(preset, table, settle, overshoot, prbs_state)
         print(f"model_settle_cycles = {reference.settle_cycles:.2f}")
         print(f"model_overshoot_pct = {reference.overshoot * 100:.2f}")
         print(f"settle_error_pct = {settle_error:.1f}")
         print(f"overshoot_error_pct = {overshoot_error:.1f}")
-    except (ImportError, AttributeError, SimulationError, ValueError) as error:
-        log(f"relock bench failed: no model response to compare with: {error}")
-        status = 1
-    report_costs(costs)
+    except (ImportError, AttributeError, ValueError) as error:
+        log(f"relock run: no model response to compare with: {error}")
+        failures += 1
     if count_errors:
-        log(f"relock bench failed: {count_errors} of {captures} captured counts disagree with the CKV edges "
-            "between their CKR edges")
-        status = 1
-    return status
+        log(f"relock run: {count_errors} of {captures} captured counts disagree with the CKV edges between "
+            "their CKR edges")
+        failures += 1
+    return failures
+
+
+def bench(setting, costs):
+    """Retained codes, then the lock run and the relock run side by side; the model's table is measured
+    beside the relock run once the lock run is done."""
+    preset, logic = prepare(setting, costs)
+    with ThreadPoolExecutor(2) as runs:
+        relock = runs.submit(relock_run, setting, preset, logic)
+
+        def lock_then_table():
+            result = lock_run(setting, preset, logic)
+            return result, model_table(setting, preset, costs)
+
+        lock = runs.submit(lock_then_table)
+        ((lock_data, lock_cpu, lock_points), lock_schedule), table = lock.result()
+        (relock_data, relock_cpu, relock_points), relock_schedule = relock.result()
+    costs.add("lock", lock_cpu)
+    costs.add("relock", relock_cpu)
+
+    failures = lock_figures_print(lock_data, setting, lock_schedule, lock_points)
+    failures += relock_figures_print(relock_data, setting, relock_schedule, relock_points, preset, table)
+    report_costs(costs)
+    if failures:
+        log("loop bench failed: see the messages above")
+        return 1
+    return 0
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        log(f"usage: python3 -m clockgen.benches.loop, not {' '.join(argv)}")
+        return 2
     setting = Setting()
     costs = Costs()
-    bench = relock_bench if argv == ["relock"] else lock_bench
-    if argv not in ([], ["relock"]):
-        log(f"usage: python3 -m clockgen.benches.loop [relock], not {' '.join(argv)}")
-        return 2
     try:
         return bench(setting, costs)
     except (SimulationError, ValueError, KeyError, logic_power.LogicPowerError) as error:

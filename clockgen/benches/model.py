@@ -20,6 +20,10 @@ ROUNDS = 6
 # slowed edges of the interpolator leave a short pulse no room. These runs jump between codes, so they take
 # half as much again.
 PULSE_SCALE = 1.5
+# The fine runs' steps are the model's gain. At the dco bench's 20 ps step limit single open-ring steps scatter
+# by up to 2.5 ps, and at 10 ps they agree with 5 ps within about 0.05 ps (note "DCO open-ring steps depend on
+# the launch schedule").
+FINE_STEP_LIMIT = 10e-12
 # One simulation at a time: in CI the bench runs beside the loop bench's corners, which set the wall time.
 PARALLEL = 1
 
@@ -95,7 +99,7 @@ def tdc_step(setting, runs):
             "Xdith1 dith_in dith_n vdd_bench 0 bench_inv",
             "Xdith2 dith_n dith vdd_bench 0 bench_inv",
             "",
-            "* CKR held low by its buffer, so the flops stay precharged and load the taps as in the loop",
+            "* CKR held low by its buffer, so the latches follow their taps and load them as in the loop",
             "Vckr ckr_source 0 {vdd}",
             "Rckr ckr_source ckr_in 1k",
             "Xckr1 ckr_in ckr1 vdd_bench 0 bench_inv wn=0.8 wp=1.6",
@@ -163,7 +167,7 @@ class FineRuns:
         estimates = [dco._interpolate(table, coarse, f) for _, f in slots]
         reach = [None] + [estimate["va_f"] for estimate in estimates[1:]]
         plan, stop = dco._pipeline(slots, estimates, PULSE_SCALE * dco._pulse(shortest), reach)
-        rows, seconds = dco._open_ring(self.setting, name, plan, stop)
+        rows, seconds = dco._open_ring(self.setting, name, plan, stop, max_step=FINE_STEP_LIMIT)
         self.runs.add(name, seconds)
         log(f"{name}: K {coarse}, F {' '.join(map(str, codes))}")
         return dict(zip(codes, dco._periods([row for row, flag in zip(rows, keep) if flag])))

@@ -159,7 +159,8 @@ class Harness:
         await FallingEdge(dut.fref_b)
         await Timer(CKR_HOLD_PS, "ps")
         dut.ckr.value = 0
-        # The sense-amplifier bank precharges while CKR is low, and the plant gives that state as all ones.
+        # While CKR is low the latches follow the line, which the rising FREF_B edge has run through by the
+        # falling edge where ctrl registers Q, so the plant gives that state as all ones.
         dut.q.value = (1 << len(capture.q)) - 1
 
     # register side

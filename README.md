@@ -27,12 +27,12 @@ logic image in `build/`):
 
 | Command | What it does |
 |---|---|
-| `make loop` | The closed loop at the typical corner on transistors, printing its figures (`CORNER=slow` or `fast` for the others) |
+| `make loop` | The closed loop at the typical corner on transistors, the lock run and the relock run side by side, printing their figures (`CORNER=slow` or `fast` for the others) |
 | `make test` | The unit tests of the measurements, the model and the logic |
 
 Other targets run one bench or deck at one corner (`CORNER=typ`, `slow` or `fast`): `make dco`, `make tdc`,
-`make relock` (the relock run, see below), `make sweep` (the retime and TDC sweep), `make decks` (divider,
-retime and output buffer decks) and `make tables` (the DCO tables of the logic bench).
+`make sweep` (the retime and TDC sweep), `make decks` (divider, retime and output buffer decks) and
+`make tables` (the DCO tables of the logic bench).
 
 The project needs ngspice 45 with its XSPICE code models and `ivlng` (d_cosim with Icarus), Icarus
 Verilog, Yosys with read_slang (the loop bench synthesizes the logic for its supply current), the IHP
@@ -125,7 +125,7 @@ after the reference step and the rise of the lock flag, and the tuning plot from
 
 The buffered reference FREF_B starts the 180-tap TDC line. The retime block samples FREF_B on the rising
 CKV edge and passes the next falling CKV edge as CKR, so CKR is timed by CKV and never by how long the
-sampler took to decide. CKR samples the line in the sense-amplifier bank and captures the divider's
+sampler took to decide. CKR samples the line in the TDC's bank of clocked-inverter latches and captures the divider's
 count, which has been stable for half a period, so the integer phase (count) and the fraction (taps
 between FREF_B and CKR) refer to the same CKV edge. The reading runs from half a CKV period to one and a
 half periods plus the CKR delay. The logic registers both on the falling edge of FREF_B, while CKR is
@@ -154,12 +154,13 @@ part that has locked once keeps them:
    mean fine step there gives KDCO, and the TDC tap in the same run gives TV. A second code run follows
    only where the first pair does not bracket the answer.
 3. The lock run and the relock run load these codes through the code-load and wake from calibrated
-   standby:
+   standby. They run side by side, and the model's table for the relock comparison is measured once the
+   lock run is done:
 
 | Run | Start | Length | Figures |
 |---|---|---|---|
 | Lock run (loop bench, CI) | RUN rises on edge k0 with the retained codes, no phase error | 9 reference cycles after k0 | lock_error_ps over edges k0 + 1 to k0 + 8, spur_dbc, analog_power_mw, logic_estimate_mw, count check |
-| Relock run (`make relock`) | the same wake, every reference edge from k0 + 2 one nanosecond late | 16 cycles past the step, or until the lock flag rises if later, at most 32 cycles | relock_cycles from the lock flag, settle_cycles and overshoot_pct over the 16-cycle window, and the errors against the model's run of the same start |
+| Relock run (loop bench, CI) | the same wake, every reference edge from k0 + 2 one nanosecond late | 16 cycles past the step, or until the lock flag rises if later, at most 32 cycles | relock_cycles from the lock flag, settle_cycles and overshoot_pct over the 16-cycle window, and the errors against the model's run of the same start, whose dither starts from the logic's LFSR state on the wake edge |
 
 The register writes before the wake come on a burst of reference edges 2 ns apart, because the ring is
 stopped then and a static cycle at the 33 ps step limit still costs a quarter of a running one. The IP is

@@ -25,9 +25,9 @@ would present it:
 | CKR | at the plant's CKR phase, the CKV falling edge after the next rising edge (0.5 to 1.5 CKV periods after FREF_B) |
 | Q | 150 ps after CKR rises |
 | CKR fall | 500 ps after FREF_B falls, where ctrl has registered Q and CNT |
-| Q at rest | all ones (the sense-amplifier bank precharged) while CKR is low, and while the ring is stopped |
+| Q at rest | all ones while CKR is low, and while the ring is stopped (the latches follow the line, which the rising FREF_B edge has run through by the falling edge) |
 
-While RUN is low no CKR comes, so ctrl keeps its last captured count and sees the precharged Q. The
+While RUN is low no CKR comes, so ctrl keeps its last captured count and sees Q at rest. The
 wake edge k0 therefore meets a stale count and reading, as on silicon. A new N makes a new plant while the
 ring is stopped. Every case keeps a record of each edge: ctrl's outputs and the plant's DCO phase
 against FREF, which the checks use.
@@ -39,7 +39,7 @@ dco_table_slow.json and dco_table_fast.json, in the model's JSON form. Each hold
 128 and 255 for every coarse code and at every fine code of its calibration code, with the TDC tap
 (`tap_s`) and the dither step (`dither_s`) in seconds. The plant draws the period straight between
 measured codes. A reversed step is the dco bench's row to judge, so the tables are read as measured and
-the logic has to lock through it (the slow table has 35 at K = 1). Several cases scale a table by a
+the logic has to lock through it (the slow table has 7 at K = 1). Several cases scale a table by a
 constant factor, which keeps its shape and moves the target against its bands.
 
 ## Cases
@@ -99,6 +99,12 @@ Failures met:
   the typical fine curve steps 1.2 to 1.7 ps a code around F = 128 against about 0.8 ps either side, so
   the local gain is 22 % above the measured one. This is the uneven interpolator step of the DCO, not a
   logic fault, and the case stays failed until the fine stage's steps even out.
+- The tables were made again with the fine sweep at a 10 ps step limit and the TDC's clocked-inverter
+  sample bank (`make tables CORNER=X`). The settled typical curve still steps more around F = 128 than the
+  32-code mean, and so do the slow and fast ones now: the bench (`signoff sim signoff/clockgen.toml logic`)
+  gives 3 failures of 31, fine_segment across at every corner, with loop gains of 1.252, 1.145 and 1.146
+  and bandwidths of 2.79, 2.43 and 2.43 MHz at typ, slow and fast. The earlier tables, from the 20 ps
+  sweep, gave 2.69 MHz at typ and hid the other two under the sweep's scatter.
 - out_en rose when the loop closed, 96 cycles before lock in the cold start and 8 cycles before it in
   a recalibration, while review case R5's fix releases it at lock. The logic now releases it at lock.
 - On wake, out_en rises with RUN on k0. The cases first expected it with the first valid sample

@@ -1,6 +1,6 @@
-# Model and transistors on the relock step, first comparison
+# Model and transistors on the relock step
 
-The relock run (`make relock CORNER=X`, transistors) and the model's run of the same start
+The relock run (`make relock CORNER=X` of the commit that brought the loop logic, transistors) and the model's run of the same start
 (`model.relock_response`, on a table of the open-ring periods of 20 codes either side of the retained code,
 fitted to the loop deck's retained code and mean step) gave, over the 16 cycles after the 1 ns step:
 
@@ -20,3 +20,34 @@ model's gain near the retained code rests on open-ring steps that scatter by up 
 open-ring steps depend on the launch schedule"), scaled to one mean step from the code runs. We take
 these as the first of three attempts. The next one measures the model's fine codes with the settled
 open-ring schedule, or on the loop deck's own code runs, before any change to the loop.
+
+## Second attempt: the same dither and settled steps
+
+The logic's dither LFSR is clocked on every register write, so after the code-load it does not start the
+wake from its reset seed, while the model's run did. The dither alone moves the model's overshoot a lot.
+On a straight table with the typical relock start (K = 2, F = 211.9, 1.502 ps a code, 33.1 ps a tap), 31
+LFSR states gave overshoots from 0 to 6.6 % (mean 2.8 %, standard deviation 2.0 %) and settling times from
+9.2 to 10.3 cycles. So the loop bench now reads the dith bit that the logic registered on each edge of the
+window, finds the LFSR state on the wake edge from it (model.Prbs.state_of), and starts the model's dither
+there. The model's table also comes from fine runs at a 10 ps step limit, as in the model bench.
+
+The first version read the bit of the window's last edge half a reference period after that edge, past
+the end of a run that stops 1.5 CKV periods after it, and the bench failed with "the dither bits of the
+window run past the end of the run". The last edge's bit is now left out (18 bits, 15 are needed).
+
+We evaluated the relock run at fast of the earlier TDC sample bank again with these changes (`python3 -m
+clockgen.hand --corner fast clockgen.benches.loop`, transistors, with the figures taken from its saved
+waveforms): settling 8.91 and 8.74 cycles (1.9 %), overshoot 0.31 and 1.86 % (83.5 %). The response, in
+picoseconds of CKV delay after the step at each reference edge from k0 + 2, was:
+
+| Edge | 0 | 1 | 2 | 3 | 4 | 6 | 8 | 10 | 12 | 14 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Transistors | -10.3 | -22.3 | 180.7 | 404.3 | 555.6 | 759.5 | 869.6 | 914.1 | 951.4 | 998.8 | 1002.3 |
+| Model | -3.9 | 3.3 | 188.4 | 388.9 | 545.9 | 763.2 | 869.2 | 941.3 | 978.3 | 1004.1 | 1018.6 |
+
+The two agree within 15 ps up to edge 8 and the model then runs 10 to 27 ps ahead, which is one tap of
+25.6 ps. Both overshoots are below 20 ps, so one tap decides the relative error. The transistors also
+drift by 10 and 22 ps over the first two cycles, before the loop can act. Shifting the model's table by the
+constant period error that this drift implies (-1.04 ps) made the model lag by up to 50 ps in the middle
+of the window, so the drift is a transient of the wake and not an error of the retained code. The CI
+figures of this attempt are in the README.

@@ -1,7 +1,7 @@
-# Relock run does not fit CI beside the lock run
+# Relock run beside the lock run
 
-Every loop row is to come from two transistor runs side by side at every corner. On the 180-tap loop deck
-(about 3,600 transistors with the new retime and output buffer) the runs cost, in CPU seconds with
+Every loop row is to come from two transistor runs side by side at every corner. On the first 180-tap
+loop deck (3,697 transistors with the new retime and output buffer) the runs cost, in CPU seconds with
 accepted points, at typical:
 
 | Run | CPU | Points | From |
@@ -11,27 +11,26 @@ accepted points, at typical:
 | Lock run, wake and 9 cycles | 1,182 | 9,245 | same run |
 | Relock run, wake, step at k0 + 2, stopped at the lock flag | 1,873 | 15,160 | same run |
 
-Those are figures of one run with about six other simulations beside it. The code run and the lock run
-come one after the other, so the lock bench alone takes about 1,900 s, and the relock run would add about
-700 s to the longest chain of every loop corner. Sign-off starts the dco bench's nine runs first, so the
-loop corners start 10 to 20 minutes into CI. Under CI's load every run takes 1.3 to 2 times its CPU alone,
-and the relock run would put CI at about 65 to 80 minutes against 60.
+Those are figures of one run with about six other simulations beside it. Sign-off starts the dco bench's
+nine runs first, so the loop corners start about ten minutes into CI. Under CI's load every run takes 1.3
+to 2 times its CPU alone, and the relock run after the lock run would have put CI at about 65 to 80
+minutes against 60. So the relock run first ran outside CI (`make relock`), and the rows relock,
+agree_settle and agree_overshoot stayed on the pending list.
 
-With the register writes on a 2 ns burst (below), `make relock` took 1,619 s of CPU and 13,873 points for
-the relock run at typical and 1,755 s and 13,461 points at fast, and the lock bench 1,219 s in all at
-typical (ring runs 73 s, code run 320 s, lock run 826 s), each beside six to ten other simulations.
-
-So the relock run is built in the loop bench (`python3 -m clockgen.benches.loop relock`) and runs as
-`make relock CORNER=...` with its figures recorded in the README, and the rows relock, agree_settle and
-agree_overshoot stay on the pending list until the loop costs less. What we tried and what is left:
+## What brought it into CI
 
 - Register writes before the wake come on a burst of reference edges 2 ns apart while the ring is stopped,
   so the standby part of a run costs about 40 s instead of about 250 s at 50 MHz.
-- A looser vntol and abstol (1e-4 and 1e-10) took 2 % of the iterations out of the code run, too little
-  to keep.
-- The TDC's 180 sense-amplifier flops are 1,800 of the deck's transistors and do nothing between CKR
-  edges, but ngspice evaluates every device at every point. A smaller flop, or running the relock at
-  N = 8 (fewer CKV edges a reference cycle), are the next steps.
+- The TDC's sample bank is a clocked-inverter latch a tap instead of a StrongARM latch (note "TDC sample
+  bank cost"). The loop deck lost 1,073 of its 3,697 transistors, and the TDC's own bench runs 2.4 times
+  faster.
+- The loop bench runs the lock run and the relock run side by side after the code runs, in two ngspice
+  processes of one thread each, and measures the model's table beside the relock run once the lock run is
+  done. A corner's wall time is then the ring runs, the code runs and the relock run.
+
+A looser vntol and abstol (1e-4 and 1e-10) took 2 % of the iterations out of the code run, too little to
+keep. Running the relock at N = 8 was not needed. The costs of the present runs and CI's wall time are in
+the README.
 
 ## The first relock run at slow stopped too early
 

@@ -21,11 +21,11 @@ For a FREF_B edge at phase φr:
 | Edges counted at CKR | floor(φr) + 2, from the first edge after RUN rises |
 | CNT | E = (N - 1 + edges) mod 8N, cnt[6:4] = E div N, cnt[3:0] = N - 1 - E mod N |
 | D, taps passed | floor((φCKR - φr) P / tap), held within 0 to TAPS |
-| Q | q[i] = 1 for i < D, as the alternating taps and the swapped flop inputs give it |
+| Q | q[i] = 1 for i < D, as the inverting even latches and the buffered odd latches give it |
 
 So count minus D/TV is φr plus a constant, and the reading spans 0.5 to 1.5 CKV periods. ckr_phase() holds
-the choice of CKR edge in one place. While RUN is low the ring is stopped, Q reads all ones (the flops
-precharge while CKR stays low) and CNT keeps its last capture. When RUN rises the ring restarts at φ = -1/2
+the choice of CKR edge in one place. While RUN is low the ring is stopped, Q reads all ones (the latches
+follow the line while CKR stays low) and CNT keeps its last capture. When RUN rises the ring restarts at φ = -1/2
 from that FREF_B edge and the divider counts from its first edge.
 
 ## Loop

@@ -2,11 +2,20 @@
 
 The TDC turns the time from a rising FREF_B edge to the rising CKR edge into a thermometer reading Q[179:0]. The reference enters through a receiver inverter that squares the 100 ps pad edge. A dither stage follows, and it is an inverter with a second pull-up and pull-down pair that is enabled while dith is low. With dith = 1 the pair is off and the rising FREF_B edge comes about one tap later. Two buffer stages then drive FREF_B, which leaves the block for ctrl and the retime flop and starts the delay line.
 
-The line has 180 inverter taps (0.8/1.6 um) plus tap 180, which only exists so that the last flop sees a normal tap. A spare inverter and one input-sized gate load tap 180 like every other tap. CKR comes on a falling CKV edge 0.5 to 1.5 CKV periods after the sampling edge (see "Retime"), so at 400 MHz the reading runs up to 3.75 ns plus the CKV-to-CKR delay (220 ps at fast) less the balance point (65 ps at fast), about 3.9 ns. 180 taps of 23.1 ps span 4.14 ns at fast, which leaves about 10 taps to spare after the flops' own offset of 6 taps. Each tap carries the next inverter, two flop inputs and about 4 um of wire, and that fixed load is what sets the 22 ps tap at fast.
+The line has 180 inverter taps (0.8/1.6 um) plus tap 180, which only exists as the load of tap 179. A spare inverter and one latch input load tap 180 like every other tap. Each tap carries the next inverter, one latch input (0.4/0.2 um) and about 4 um of wire, and that fixed load sets the 23 ps tap at fast. CKR comes on a falling CKV edge 0.5 to 1.5 CKV periods after the sampling edge (see "Retime"), so at 400 MHz the reading runs up to 3.75 ns plus the CKV-to-CKR delay (220 ps at fast) less the balance point (65 ps at fast), about 3.9 ns or 169 taps of 23.1 ps. The latches sample within a tap of the CKR crossing, so the 180 taps leave about 10 taps to spare at fast.
 
-Flop i is a StrongARM latch of 10 transistors. It compares tap i with tap i+1 on the rising edge of CKR. Even taps fall and odd taps rise behind the edge, so the two inputs are swapped on every other flop, and q(i) = 1 once the edge has passed tap i. For example, a CKR edge 1.46 ns after FREF_B at typical gives 52 ones followed by zeros.
+## Sample bank
 
-Q is the latch node itself and is valid only while CKR is high. That is enough, because the logic registers Q on the falling edge of FREF_B, and CKR falls up to one and a half CKV periods after it. The first cut had a NAND set-reset latch behind each StrongARM to hold Q through the low phase of CKR. We removed it (1,024 transistors, a quarter of the loop deck) to bring the loop runs within the CI budget. While CKR stays high, the rising edge keeps running down the line and swaps the inputs of the flops behind the sample point, and the falling edge does the same later. The low latch node of such a flop then floats. At typical the two flops that the edge passes during their decision settle at 0.3 V and the others within 0.1 V of ground, and they keep these levels until CKR falls. The q wire to the logic is matched by a dummy wire of 3 fF on the other latch node.
+Latch i is a clocked inverter on tap i. It follows its tap while CKR is low and stores the tap's state on its output node from the rising CKR edge for as long as CKR stays high. Even taps fall and odd taps rise behind a rising FREF_B edge, so the latch of an even tap (tdc_latch, 4 transistors) drives q(i) directly, and the latch of an odd tap (tdc_latch_buffered, 6 transistors) drives q(i) through an output inverter. In both cases q(i) is high once the edge has passed tap i. Both latches have the same input pair, so even and odd taps see the same load. For example, a CKR edge 1.35 ns after FREF_B at typical gives 42 ones followed by zeros.
+
+The clock devices sit next to the output node and the input pair next to the rails, so a tap that keeps switching during the hold only moves the inner nodes of the stack. While CKR is high the rising edge runs on down the line and the falling edge follows later, and neither reaches q. The latch of an even tap samples when its pmos clock device turns off and the latch of an odd tap when its nmos clock device turns off. Three inverters in the block make the two clocks from CKR. ckn comes from one inverter and ckp from two larger ones, sized so that both cross mid-supply together. In a characterization deck of 38 latches (see "TDC sample bank cost") the even and odd taps sampled within 1.4 ps of each other at typical, 1.2 ps at fast and 10.8 ps (a quarter of a tap) at slow.
+
+The architecture describes a sense-amplifier bank that compares each tap with its neighbour. We left it because its 1,980 transistors were most of the TDC, and the loop's transistor runs must fit the CI budget (design review, finding 15). The clocked inverter gives up three things:
+- It has no regeneration. A latch whose tap crosses inside its aperture keeps an intermediate level, which the logic's input flop resolves. In the characterization deck the aperture (20 to 80 % of the output) was about 60 ps at typical for the even latches, which charge the q wire themselves, and about 10 ps for the odd ones. One bit at the transition can therefore be uncertain. Every reading of the testbench and of the retime sweep had one transition.
+- Each latch reads its own tap against its own threshold instead of against the neighbouring tap. The difference between the rising and the falling tap delay (30.6 and 33.2 ps at typical in the characterization deck) then enters the spacing of even and odd readings, about 0.04 tap.
+- Q is held on a floating node. In a hand run of the tdc testbench at slow (125 C), no q moved by more than 3.1 mV from 3 ns to 9.5 ns after FREF_B, which is 7.6 ns of hold after the CKR edge. The loop holds for up to about 9 ns (CKR half a 600 MHz period after FREF_B rises, FREF_B falling 10 ns after it), so the last 1.4 ns are an extrapolation.
+
+Q is valid about 180 ps after the CKR crossing at slow and stays valid for as long as CKR is high. The logic registers Q on the falling edge of FREF_B, and CKR falls up to one and a half CKV periods after it.
 
 ## Ports
 
@@ -14,36 +23,37 @@ Q is the latch node itself and is valid only while CKR is high. That is enough, 
 |---|---|---|
 | fref | in | Reference from the 50 ohm pad |
 | dith | in | Dither bit from ctrl, adds about one tap to FREF_B while high |
-| ckr | in | Sampling clock from the retime buffer, samples on its rising edge and precharges while low |
-| q0 to q179 | out | Thermometer reading, valid while CKR is high |
+| ckr | in | Sampling clock from the retime buffer. The latches follow the line while it is low and hold Q from its rising edge while it is high |
+| q0 to q179 | out | Thermometer reading, valid from about 0.2 ns after the rising CKR edge while CKR is high |
 | fref_b | out | Buffered reference for ctrl, the retime D input and the line |
 | vdd, vss | supply | |
 
 ## Results
 
-Schematic with estimated wire loads, from the tdc testbench (`signoff sim signoff/clockgen.toml tdc --corner ...`), 180 taps. Each Q is read against half the supply, as the logic reads it, and ones_held is the reading while CKR is still high and the falling edge has run through the first taps. span_ns is tap 0 to tap 179 (179 tap delays).
+Schematic with estimated wire loads, from the tdc testbench (`signoff sim signoff/clockgen.toml tdc --corner ...`), 180 taps. Each Q is read against half the supply, as the logic reads it, and ones_held is the reading at 8.5 ns, while CKR is still high and the falling edge has run through the first taps. span_ns is tap 0 to tap 179 (179 tap delays).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| span_ns | 5.742 | 8.120 | 4.138 |
-| tap_ps | 32.1 | 45.4 | 23.1 |
+| span_ns | 5.691 | 8.017 | 4.130 |
+| tap_ps | 31.8 | 44.8 | 23.1 |
 | dither_ps | 30.8 | 42.0 | 21.7 |
 | receiver_ps (FREF to FREF_B) | 166 | 224 | 126 |
-| offset_taps | 5.9 | 5.4 | 6.3 |
+| offset_taps | -0.9 | -0.5 | -0.2 |
 | transitions | 1 | 1 | 1 |
-| ones_count and ones_held | 52 and 53 | 39 and 39 | 69 and 69 |
-| CPU of the bench (s) | 98 | 94 | 105 |
+| ones_count and ones_held | 42 and 42 | 30 and 30 | 59 and 59 |
+| ngspice analysis time of the bench (s) | 44.0 | 40.8 | 45.0 |
 
-The specification requires span_ns of at least 2.5 ns at every corner. At slow the longest reading at 400 MHz, 1.5 periods plus the CKV-to-CKR delay (411 ps) less the balance point (121 ps), is about 4.04 ns or 89 taps, well inside the line. At typical one flop behind the sample point changed while CKR was still high (ones_held 53 against 52). It is one of the floating latch nodes described above, and the logic registers Q on the falling FREF_B edge, before the falling edge in the line reaches it, but the bench's reading at 8.5 ns does not show that.
+The specification requires span_ns of at least 2.5 ns at every corner. At slow the longest reading at 400 MHz, 1.5 periods plus the CKV-to-CKR delay (411 ps) less the balance point (121 ps), is about 4.04 ns or 90 taps, well inside the line.
 
-The flops load the taps more while CKR is high than while they precharge. In the retime sweep (see "Retime", schematic) the last reference edge of the walk, which runs with CKR low, gave 32.0 ps a tap at typ over taps 39 to 117, 44.6 ps at slow over taps 27 to 84 and 24.5 ps at fast over taps 51 to 153. The first edge, which passes the same taps with CKR high, gave 33.4, 46.3 and 25.0 ps. A tap delay that scales readings must therefore come from an edge that runs with CKR low, as every reading's edge does.
+The retime and TDC sweep (`make sweep CORNER=typ`, schematic, with the retime's own CKR buffer) read 42 taps before the wrap and 118 after it at typ, with departure_taps = 0.26 and count_errors = 0. The tap over the readings was 32.77 ps on the last edge, which runs with CKR low, and 32.79 ps on the first edge, which runs on with CKR high. The clocked inverter loads its tap the same way in both phases, so the two agree, where the sense-amplifier bank gave 32.0 and 33.4 ps. The other corners of the sweep are in "TDC sample bank cost".
 
 | Quantity | Value |
 |---|---|
-| CKR wire estimate | 54 fF (540 um along 180 flops at a 3 um pitch) |
-| Transistors | 2,180 (364 in the line, 1,800 in the flop bank, 16 in the receiver, dither and buffer) |
+| ckp and ckn wire estimate | 54 fF each (540 um along 180 latches at a 3 um pitch) |
+| CKR load | the gates of the two clock inverters (about 23 um) and 10 um of wire |
+| Transistors | 1,286 (364 in the line, 900 in the latches, 6 in the clock inverters, 14 in the receiver, dither and buffer, 2 dummy gates on tap 180) |
 
-The CKR wire is a lumped estimate, so clock skew along the bank is not simulated yet.
+The ckp and ckn wires are lumped estimates, so clock skew along the bank is not simulated yet.
 
 ## Simulation notes
 
