@@ -1,5 +1,6 @@
 """Sampled model of the loop: DCO, TDC and divider at the edge level, and the logic's algorithm run on them."""
 
+import copy
 import json
 import math
 from dataclasses import dataclass, field
@@ -120,6 +121,12 @@ class DcoTable:
 
     def covers(self, coarse, fine):
         return self.periods[coarse, fine] == self.periods[coarse, fine]
+
+    def shifted(self, offset):
+        """A copy with every period longer by offset seconds."""
+        table = copy.deepcopy(self)
+        table.periods = table.periods + offset
+        return table
 
     def step(self, coarse, fine, span=4):
         """Mean period step in seconds per code over fine +- span, within the covered codes."""
@@ -347,7 +354,9 @@ class Loop:
     # one FREF_B edge
     def cycle(self, run, coarse, word):
         """Register the codes on this edge, take its capture, and return the sample (None if not valid)."""
-        code = self.modulator.step(word) if run else word >> FRACTION_BITS
+        # The modulator steps on RUN as registered on the previous edge, so the edge that raises RUN still
+        # registers the integer part of F.
+        code = self.modulator.step(word) if self.run_before else word >> FRACTION_BITS
         capture = self.plant.edge(run, coarse, code, self.prbs.step(), self.late)
         self.cycles += 1
         valid = run and self.run_before
@@ -640,3 +649,26 @@ def relock_response(table, tap, n, coarse, fine, kdco, tv, dither_step=None, dit
     response = step - (np.array(phases[2:]) - phases[1]) * target
     settle, overshoot = measure.step_response(response, step)
     return StepResponse(response, settle, overshoot, errors[1:])
+
+
+ANCHOR_PROBE = 0.5e-12
+
+
+def anchored_relock_response(measured, table, *args, **kwargs):
+    """The relock start of relock_response on a table shifted so that the DCO drifts as measured before
+    the loop acts. Returns (StepResponse, offset in seconds a period).
+
+    measured is the response of the run to match, one entry a FREF edge from k0 + 2. With the two cycles
+    of latency the codes first move for the cycle after edge k0 + 3, so the drift up to that edge
+    (entry 1) comes from the DCO's period at the start alone and is linear in the offset.
+    """
+    measured = np.asarray(measured, dtype=float)
+    if len(measured) < 2 or not np.all(np.isfinite(measured[:2])):
+        raise ValueError("the measured response needs its first two entries to anchor the model")
+    plain = relock_response(table, *args, **kwargs)
+    probe = relock_response(table.shifted(ANCHOR_PROBE), *args, **kwargs)
+    slope = (probe.response[1] - plain.response[1]) / ANCHOR_PROBE
+    if not abs(slope) > 0:
+        raise ValueError("the model's drift before the loop acts does not depend on the DCO period")
+    offset = (measured[1] - plain.response[1]) / slope
+    return relock_response(table.shifted(offset), *args, **kwargs), offset

@@ -119,8 +119,11 @@ the part it needs is on the pending list (signoff/pending).
        step (or until the lock flag rises), and compares settling and overshoot with the model's run
        of the same start. Codes are loaded through the register block's code-load.
      - Loop bench, lock run and relock run side by side at every corner (CI). The model's run of the
-       same start takes the logic's dither state on the wake edge and a table from settled fine runs.
-       The figures are in the README; rows still missed stand on the pending list.
+       same start takes the logic's dither state on the wake edge, a table from settled fine runs and
+       the start period that the run's drift before the loop acts shows. Unit tests of the dither
+       state, the modulator's first edge, the anchored start and the agreement figure
+       (tests/test_model.py, tests/test_loopdeck.py). The figures are in the README; rows still missed
+       stand on the pending list.
    * - 12
      - The four-device interpolator leg is not monotonic by construction and its steps are uneven
        (-2.37 ps at typical, -7.66 ps at slow), and the two segments' mean steps differ 1.6 to 1.

@@ -169,3 +169,14 @@ def test_dither_state_fails_on_a_short_or_stuck_record():
         loop.dither_state(short, Supply(), fref, k0)
     with pytest.raises(ValueError):
         loop.dither_state({"time": data["time"], "v(dith)": data["v(dith)"] * 0}, Supply(), fref, k0)
+
+
+def test_agreement_is_taken_against_the_model_in_both_orders():
+    assert loop.agreement_pct(0.03, 0.02, loop.OVERSHOOT_RESOLUTION) == pytest.approx(50.0)
+    assert loop.agreement_pct(0.02, 0.03, loop.OVERSHOOT_RESOLUTION) == pytest.approx(100 / 3)
+    assert loop.agreement_pct(10.68, 8.64, loop.SETTLE_RESOLUTION) == pytest.approx(23.61, abs=0.01)
+
+
+def test_agreement_with_a_zero_model_figure():
+    assert loop.agreement_pct(0.0, 0.0, loop.OVERSHOOT_RESOLUTION) == 0.0
+    assert loop.agreement_pct(0.0031, 0.0, loop.OVERSHOOT_RESOLUTION) > 20

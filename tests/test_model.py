@@ -233,6 +233,45 @@ def test_relock_response_settles_with_the_design_overshoot():
     assert 0.02 < step.overshoot < 0.15
 
 
+
+def test_wake_edge_registers_the_integer_code_as_the_logic_does():
+    # The logic's modulator steps on RUN from the previous edge, so a fraction of one half gives
+    # F, F, F + 1 from the wake edge on, where a modulator stepping on the wake edge would give F, F + 1.
+    target = model.REFERENCE_PERIOD / 12
+    plant = model.Plant(linear_table(), TAP, 12)
+    loop = model.Loop(plant)
+    loop.close(3, 52.5, 12 * FINE_STEP / target, target / TAP)
+    for _ in range(2):
+        loop.track(run=False)
+    for _ in range(3):
+        loop.track()
+    assert [entry[2] for entry in loop.history[-3:]] == [52, 52, 53]
+
+
+
+@pytest.mark.parametrize("offset", [0.8e-12, -0.5e-12])
+def test_anchored_relock_finds_the_start_period_error(offset):
+    target = model.REFERENCE_PERIOD / 12
+    args = (TAP, 12, 3, 52.25, 12 * FINE_STEP / target, target / TAP)
+    measured = model.relock_response(linear_table().shifted(offset), *args).response
+    step, found = model.anchored_relock_response(measured, linear_table(), *args)
+    assert found == pytest.approx(offset, rel=0.02)
+    # a quantizer decision may still flip later in the window, so the figures are compared there
+    assert np.allclose(step.response[:2], measured[:2], atol=1e-13)
+    plain = model.relock_response(linear_table().shifted(offset), *args)
+    assert step.settle_cycles == pytest.approx(plain.settle_cycles, rel=0.02)
+    assert step.overshoot == pytest.approx(plain.overshoot, abs=0.005)
+
+
+def test_anchored_relock_refuses_a_short_or_garbled_response():
+    target = model.REFERENCE_PERIOD / 12
+    args = (TAP, 12, 3, 52.25, 12 * FINE_STEP / target, target / TAP)
+    with pytest.raises(ValueError):
+        model.anchored_relock_response([0.0], linear_table(), *args)
+    with pytest.raises(ValueError):
+        model.anchored_relock_response([0.0, float("nan"), 1e-10], linear_table(), *args)
+
+
 # model bench pieces
 
 def test_tdc_ports_follow_continuation_lines(tmp_path):

@@ -345,7 +345,7 @@ def relock_figures(data, setting, schedule):
         log(f"relock run: no settling time in the window, {error}")
         settle = overshoot = None
     errors, captures = count_check(data, setting, fref[k0], fref[k0 + STEP_EDGE + WINDOW])
-    return relock, settle, overshoot, errors, captures, dither_state(data, setting, fref, k0)
+    return relock, response, settle, overshoot, errors, captures, dither_state(data, setting, fref, k0)
 
 
 def dither_state(data, setting, fref, k0):
@@ -392,18 +392,33 @@ def model_table(setting, preset, costs):
     return table
 
 
-def model_comparison(preset, table, settle, overshoot, prbs_state):
-    """Settling and overshoot errors of the transistors against the model's run of the same start, in %.
+def model_comparison(preset, table, response, settle, overshoot, prbs_state):
+    """Settling and overshoot errors of the transistors against the model's run of the same start, in %,
+    with the model's period offset in seconds.
 
     The model's logic takes the KDCO and TV that the run loaded and the dither state the run had on its wake.
+    Its DCO starts at the period that the run's drift over the two cycles before the loop acts shows, because
+    the retained code meets N x FREF on the code runs only to about a code.
     """
     from .. import model
 
-    reference = model.relock_response(table, preset["tap"], N, preset["k"], preset["f"], preset["kdco"],
-                                      preset["tv"], prbs_state=prbs_state, step=STEP, cycles=WINDOW)
-    settle_error = abs(settle - reference.settle_cycles) / reference.settle_cycles * 100
-    overshoot_error = abs(overshoot - reference.overshoot) / reference.overshoot * 100
-    return reference, settle_error, overshoot_error
+    reference, offset = model.anchored_relock_response(response, table, preset["tap"], N, preset["k"], preset["f"],
+                                                       preset["kdco"], preset["tv"], prbs_state=prbs_state,
+                                                       step=STEP, cycles=WINDOW)
+    settle_error = agreement_pct(settle, reference.settle_cycles, SETTLE_RESOLUTION)
+    overshoot_error = agreement_pct(overshoot, reference.overshoot, OVERSHOOT_RESOLUTION)
+    return reference, offset, settle_error, overshoot_error
+
+
+# the printed resolution of settle_cycles and of overshoot_pct as a fraction of the step
+SETTLE_RESOLUTION = 0.01
+OVERSHOOT_RESOLUTION = 1e-4
+
+
+def agreement_pct(transistors, model, resolution):
+    """|transistors - model| over the model's figure in %. A model figure below the printed resolution
+    counts as that resolution, so that both zero agree and a zero model against a real figure fails."""
+    return abs(transistors - model) / max(abs(model), resolution) * 100
 
 
 def prepare(setting, costs):
@@ -457,7 +472,7 @@ def lock_figures_print(data, setting, schedule, points):
 def relock_figures_print(data, setting, schedule, points, preset, table):
     """Relock, settling and overshoot from the relock run, against the model's run of the same start.
     Returns the number of failures (count errors, or no comparison with the model)."""
-    relock, settle, overshoot, count_errors, captures, prbs_state = relock_figures(data, setting, schedule)
+    relock, response, settle, overshoot, count_errors, captures, prbs_state = relock_figures(data, setting, schedule)
     if relock is not None:
         print(f"relock_cycles = {relock}")
     else:
@@ -474,7 +489,10 @@ def relock_figures_print(data, setting, schedule, points, preset, table):
     try:
         if settle is None:
             raise ValueError("the relock run gave no settling time")
-        reference, settle_error, overshoot_error = model_comparison(preset, table, settle, overshoot, prbs_state)
+        reference, offset, settle_error, overshoot_error = model_comparison(preset, table, response, settle,
+                                                                            overshoot, prbs_state)
+        log(f"model: DCO period {offset * 1e12:+.3f} ps from the retained code's, from the drift before the loop acts")
+        print(f"model_offset_ps = {offset * 1e12:.3f}")
         print(f"model_settle_cycles = {reference.settle_cycles:.2f}")
         print(f"model_overshoot_pct = {reference.overshoot * 100:.2f}")
         print(f"settle_error_pct = {settle_error:.1f}")
