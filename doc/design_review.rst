@@ -162,7 +162,8 @@ the part it needs is on the pending list (signoff/pending).
        deck. Register writes before the wake come on a 2 ns burst of reference edges while the ring
        is stopped. The TDC's sample bank became a clocked-inverter latch a tap, which took 1,073 of
        the loop deck's 3,697 transistors out, and the lock run and the relock run go side by side
-       after the code runs, so the relock run is in CI.
+       after the code runs, so the relock run is in CI. The whole CI run of that commit took 52 min
+       10 s here.
      - CI prints its wall time at its end, and every run its CPU seconds and accepted points. The
        dco bench's mismatch samples measure only the steps.
    * - 16

@@ -11,7 +11,7 @@ in Python (clockgen/model.py) reads the DCO's code-to-period table and the TDC s
 block runs.
 
 ```
- FREF ─► receiver ─► dither delay ─► FREF_B ─► 180-tap chain ─► SA bank ─► Q[179:0] ─────────────► ctrl
+ FREF ─► receiver ─► dither delay ─► FREF_B ─► 180-tap chain ─► latches ─► Q[179:0] ─────────────► ctrl
                                        │                         ▲ CKR                              (SystemVerilog,
                                        └──► retime: sample on CKV rise, pass next CKV fall ─► CKR    clocked by FREF_B)
  divider: TSPC ÷N + wrap, clocked by CKV, in reset while RUN = 0 ─► CNT[6:0] ─► count capture ─► ctrl
@@ -52,62 +52,65 @@ specification's limits are in signoff/clockgen.limits.toml, and the open rows in
 
 | Figure | typ | slow | fast | Specification limit or budget | From |
 |---|---|---|---|---|---|
-| Lock error at CLK_OUT, 8 cycles after the wake, N = 12 | 7.4 ps | 17.9 ps | 27.3 ps | 100 ps or less | lock run, transistors (CI) |
-| Reference spur at CLK_OUT | -56.3 dBc | -59.5 dBc | -51.1 dBc | -35 dBc or less | lock run, transistors (CI) |
-| Count errors of the divider against CKV | 0 | 0 | 0 | none | lock run, transistors (CI) |
-| Analog supply power at 600 MHz (analog_power_mw) | 1.79 mW | 1.52 mW | 2.15 mW | 22 mW with the logic | lock run, transistors (CI) |
-| Logic supply power, synthesis estimate (logic_estimate_mw) | 4.91 mW | 4.40 mW | 5.56 mW | 1 mW budget | lock run, Yosys and Liberty energies (CI) |
-| Relock from standby, 1 ns step at k0 + 2 (relock_cycles) | 19 cycles | 18 cycles | 18 cycles | 32 cycles or less | relock run, transistors (B) |
-| Settling after the step (10 % band), transistors and model | 8.98 and 9.32 cycles (3.7 %) | 8.18 and 10.71 cycles (23.6 %, missed) | 8.91 and 9.76 cycles (8.8 %) | agree within 20 % | relock run (B) and model |
-| Overshoot in the 16-cycle window, transistors and model | 4.90 and 2.74 % (79 %, missed) | 7.57 and 0.68 % (missed) | 0.31 and 2.16 % (85.8 %, missed) | agree within 20 % | relock run (B) and model |
-| Retained codes K and F for N = 12 | 2 and 211.91 | 0 and 119.54 | 5 and 208.34 | | code runs, transistors (CI) |
-| Mean fine step around F | 1.50 ps | 1.23 ps | 0.88 ps | 1.3 ps or less at slow | code runs, transistors (CI) |
-| Cold start to lock, N = 8 to 12 | 4.2 to 5.9 us | 4.6 to 8.3 us | 4.5 to 6.6 us | 20 us or less | model bench, model (CI) |
-| Closed-loop bandwidth, N = 8 to 12 | 1.600 to 2.177 MHz | 1.583 to 2.466 MHz (missed) | 0.970 to 2.071 MHz (missed) | 1.6 to 2.4 MHz | model bench, model (CI) |
-| Peaking, N = 8 to 12 | 0.60 to 0.71 dB | 0.56 to 0.72 dB | 0.61 to 0.996 dB | 1 dB or less | model bench, model (CI) |
-| Integrated jitter, quantization only (no DCO device noise) | 7.57 ps | 7.33 ps | 4.45 ps | 15 ps with the DCO noise | model bench, model (CI) |
+| Lock error at CLK_OUT, 8 cycles after the wake, N = 12 | 13.8 ps | 9.8 ps | 40.1 ps | 100 ps or less | lock run, transistors (CI) |
+| Reference spur at CLK_OUT | -62.8 dBc | -61.6 dBc | -53.0 dBc | -35 dBc or less | lock run, transistors (CI) |
+| Count errors of the divider against CKV, lock and relock runs | 0 and 0 | 0 and 0 | 0 and 0 | none | lock and relock runs, transistors (CI) |
+| Analog supply power at 600 MHz (analog_power_mw) | 1.76 mW | 1.50 mW | 2.11 mW | 22 mW with the logic | lock run, transistors (CI) |
+| Logic supply power, synthesis estimate (logic_estimate_mw) | 4.89 mW | 4.38 mW | 5.54 mW | 1 mW budget | lock run, Yosys and Liberty energies (CI) |
+| Relock from standby, 1 ns step at k0 + 2 (relock_cycles) | 19 cycles | 18 cycles | 20 cycles | 32 cycles or less | relock run, transistors (CI) |
+| Settling after the step (10 % band), transistors and model | 9.01 and 9.73 cycles (7.4 %) | 8.71 and 8.69 cycles (0.2 %) | 10.68 and 10.66 cycles (0.1 %) | agree within 20 % | relock run, transistors, and model (CI) |
+| Overshoot in the 16-cycle window, transistors and model | 4.10 and 1.44 % (185.7 %, missed) | 4.80 and 7.40 % (35.2 %, missed) | 0.00 and 0.00 % (0 %) | agree within 20 % | relock run, transistors, and model (CI) |
+| Model's start period against the retained code's (model_offset_ps) | -0.067 ps | +0.528 ps | -1.302 ps | | relock run, transistors, and model (CI) |
+| Retained codes K and F for N = 12 | 2 and 212.01 | 0 and 119.57 | 5 and 207.95 | | code runs, transistors (CI) |
+| Mean fine step around F | 1.51 ps | 1.21 ps | 0.88 ps | 1.3 ps or less at slow | code runs, transistors (CI) |
+| Cold start to lock, N = 8 to 12 | 3.8 to 6.5 us | 3.8 to 6.6 us | 5.3 to 7.1 us | 20 us or less | model bench, model (CI) |
+| Closed-loop bandwidth, N = 8 to 12 | 1.683 to 1.959 MHz | 1.520 to 2.328 MHz (missed at N = 10) | 1.037 to 2.177 MHz (missed at N = 8 and 9) | 1.6 to 2.4 MHz | model bench, model (CI) |
+| Peaking, N = 8 to 12 | 0.63 to 0.69 dB | 0.58 to 0.73 dB | 0.60 to 0.95 dB | 1 dB or less | model bench, model (CI) |
+| Integrated jitter, quantization only (no DCO device noise) | 6.48 ps | 10.49 ps | 4.00 ps | 15 ps with the DCO noise | model bench, model (CI) |
 | DCO highest frequency, K = 0, F = 0 | 955.7 MHz | 666.9 MHz | 1334.4 MHz | 600 MHz or more | dco bench, closed ring (CI) |
 | DCO lowest frequency, K = 15, F = 255 | 228.0 MHz | 162.7 MHz | 312.6 MHz | 400 MHz or less | dco bench, closed ring (CI) |
 | Worst overlap of a coarse step by the fine range | 45.8 % | 39.9 % | 50.6 % | 10 % or more | dco bench, open ring (CI) |
 | Smallest period step (fine and coarse) | -2.37 ps | -7.66 ps | -1.51 ps | 0 ps or more (missed) | dco bench, open ring (CI) |
-| TDC span of 180 taps | 5.74 ns | 8.12 ns | 4.14 ns | 2.5 ns or more | tdc bench (CI) |
-| TDC tap | 32.1 ps | 45.4 ps | 23.1 ps | 21.5 ps or more at fast | tdc bench (CI) |
+| TDC span of 180 taps | 5.69 ns | 8.02 ns | 4.13 ns | 2.5 ns or more | tdc bench (CI) |
+| TDC tap | 31.8 ps | 44.8 ps | 23.1 ps | 21.5 ps or more at fast | tdc bench (CI) |
 | CKV fall to CKR rise at 400 MHz, 0.5 pF | 296 ps | 411 ps | 220 ps | | `make decks` (benches/retime.sp) |
 | CKV to CLK_OUT, rise and fall into 200 fF | 186 ps, 62 and 54 ps | 259 ps, 87 and 77 ps | 138 ps, 45 and 41 ps | | `make decks` (benches/outbuf.sp) |
-| Logic bench: failed cases, unknown outputs after reset | 1 of 31, 0 | | | none, none | logic bench, Icarus (CI) |
+| Logic bench: failed cases, unknown outputs after reset | 3 of 31, 0 | | | none, none | logic bench, Icarus (CI) |
 
-The runs: (CI) one whole `bash .ci/run` on a fresh clone of the commit that brought the loop logic
-(`signoff run signoff/clockgen.toml`, whose benches `signoff sim signoff/clockgen.toml BENCH --corner X`
-runs one at a time); (B) `make relock CORNER=X`, the relock run of the same loop bench, at typ on that
-commit and at slow and fast with the model's table widened to 20 codes either side (MODEL_WINDOW), because
-at fast the model's response left the first table of 10. The lock runs of `python3 -m clockgen.hand
---corner X clockgen.benches.loop` gave the same figures to the last digit.
+The runs: (CI) one whole `bash .ci/run` on a fresh clone of the commit that brought the relock run into
+CI (`signoff run signoff/clockgen.toml`, whose benches `signoff sim signoff/clockgen.toml BENCH --corner X`
+runs one at a time). Hand runs of the loop bench (`python3 -m clockgen.hand --corner X
+clockgen.benches.loop`) on the same tree gave the same transistor figures.
 
-Lock holds at every corner, so lock_typical and lock_corners stay met, and so do spur, tdc_span,
-dco_fmin, dco_fmax, dco_overlap, cold_start, peaking and logic_reset. The bandwidth misses at slow and
-fast, because KDCO is measured over 32 codes while the loop's gain is the local step of the present,
-uneven fine stage (note "Bandwidth missed where the fine steps are uneven"). The logic bench's one miss
-has the same cause. The relock run meets its row at every corner but runs outside CI for its cost, so
-relock and the two agreement rows stay on the pending list (note "Relock run does not fit CI beside the
-lock run"). The dco bench's open-ring fine run reads single steps with up to 2.5 ps of scatter at its
-step limit (note "DCO open-ring steps depend on the launch schedule"), so the monotonicity rows wait for
-the rebuilt fine stage and a settled measurement.
+Lock holds at every corner, so lock_typical and lock_corners stay met, and so do relock, spur, tdc_span,
+dco_fmin, dco_fmax, dco_overlap, cold_start, peaking, logic_reset and agree_settle. The overshoots of the
+relock step do not agree at typ and slow. They differ by 10 to 30 ps, about one TDC tap of the 1 ns step,
+which is a large part of overshoots of a few per cent (note "Model and transistors on the relock step").
+The bandwidth misses where F lands on uneven fine steps, because KDCO is measured over 32 codes while the
+loop's gain is the local step of the present fine stage (note "Bandwidth missed where the fine steps are
+uneven"). The logic bench's three misses, all with the acquired code across F = 128, have the same cause.
+The dco bench's open-ring fine run reads single steps with up to 2.5 ps of scatter at its step limit (note
+"DCO open-ring steps depend on the launch schedule"), so the monotonicity rows wait for the rebuilt fine
+stage and a settled measurement. Each of these rows stands on the pending list with its attempts.
 
 | Cost of a run, CPU seconds (accepted points) | typ | slow | fast |
 |---|---|---|---|
-| Loop bench, ring runs for the first estimate | 78 | 61 | 101 |
-| Loop bench, code runs on the loop deck | 368 (1 run) | 338 (1 run) | 819 (2 runs) |
-| Loop bench, lock run, wake and 9 cycles | 908 (7,365) | 818 (7,339) | 955 (7,429) |
-| Relock run, wake and 16 cycles past the step or the lock flag | 1,619 (13,873) | 1,440 (13,203) | 1,755 (13,461) |
-| Model bench, all runs | 912 | 894 | 1,058 |
-| dco bench, all runs | 531 | 636 | 472 |
-| dco bench, a mismatch sample (steps only) | 506 to 553 | | |
+| Loop bench, ring runs for the first estimate | 81 | 61 | 100 |
+| Loop bench, code runs on the loop deck | 258 (1 run) | 247 (1 run) | 667 (2 runs) |
+| Loop bench, lock run, wake and 9 cycles | 720 (7,389) | 658 (7,314) | 754 (7,448) |
+| Loop bench, relock run, wake and 16 cycles past the step or the lock flag | 1,271 (13,895) | 1,130 (13,187) | 1,591 (14,674) |
+| Loop bench, open-ring runs for the model's table | 140 | 127 | 180 |
+| Loop bench, all runs | 2,470 | 2,223 | 3,292 |
+| Model bench, all runs | 1,291 | 1,183 | 1,312 |
+| dco bench, all runs | 610 | 694 | 519 |
+| dco bench, a mismatch sample (steps only) | 504 to 619 | | |
 
-These are CPU seconds with up to ten other simulations beside each run. The whole CI run took 45 min
-10 s here, with two or three `make relock` runs beside it. Sign-off began with the dco bench's runs and the
-tdc bench, started the loop bench's corners about ten minutes in, and the loop corners ended last. The
-relock run (1,440 to 1,755 s of CPU after its own code runs) would lengthen each loop corner by about
-that much again, so it runs outside CI for now.
+These are CPU seconds with up to ten other simulations beside each run. The loop bench runs its lock run
+and its relock run side by side after the code runs, and measures the model's table beside the relock run,
+so a loop corner takes about the ring runs, the code runs and the relock run. The whole CI run took
+52 min 10 s here. Sign-off began with the dco bench's runs and the tdc bench, started the loop bench's corners
+about ten minutes in, and the loop corners ended last (notes "Relock run beside the lock run" and "TDC
+sample bank cost").
 
 ![Lock at typical](doc/plots/lock_typ.png)
 
@@ -116,10 +119,9 @@ that much again, so it runs outside CI for now.
 ![DCO tuning at typical](doc/plots/dco_tuning_typ.png)
 
 The plots are written by `python3 -m clockgen.plots lock|relock|dco RUN_FOLDER doc/plots` from the run
-folders at typical: the lock plot from the lock run of `python3 -m clockgen.hand --corner typ
-clockgen.benches.loop`, with the phase error at CLK_OUT against FREF at each
-reference edge of the lock run and its mean removed, the relock plot from run (B), with CKV's delay
-after the reference step and the rise of the lock flag, and the tuning plot from the dco bench.
+folders of the CI run at typical: the lock plot from the lock run, with the phase error at CLK_OUT
+against FREF at each reference edge and its mean removed, the relock plot from the relock run, with CKV's
+delay after the reference step and the rise of the lock flag, and the tuning plot from the dco bench.
 
 ## How the loop works
 

@@ -73,4 +73,15 @@ settling 10.68 cycles against the model's 8.64 (23.5 %) and no overshoot against
 On the saved waveforms of that fast run, the model then gave settling 10.66 cycles (0.1 %) and no overshoot
 (both 0.00 %, which the bench counts as agreement by taking a model figure below the printed 0.01 % as
 0.01 %), and its response stayed within 30 ps of the transistors' at every edge and within 10 ps from edge
-5 on. The CI figures at every corner are in the README.
+5 on. In the CI run of the commit that brought these changes, settling agreed at every corner (7.4 % at
+typ, 0.2 % at slow, 0.1 % at fast), and overshoot at fast only:
+
+| Corner | Overshoot, transistors and model | Error | Model's start period offset |
+|---|---|---|---|
+| typ | 4.10 and 1.44 % | 185.7 % | -0.067 ps |
+| slow | 4.80 and 7.40 % | 35.2 % | +0.528 ps |
+| fast | 0.00 and 0.00 % | 0 % | -1.302 ps |
+
+At typ and slow the overshoots differ by 27 and 26 ps, under one tap (33 and 46 ps). This is the third
+recorded attempt, and agree_overshoot stays on the pending list. A model whose TDC has the run's own tap
+positions, rather than equal taps of the mean delay, is the next thing to try.

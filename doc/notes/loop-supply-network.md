@@ -35,7 +35,7 @@ clockgen/logic_power.py synthesizes ctrl from every file in rtl/ with Yosys (rea
 | dcv and itp registers | 2 over both buses |
 | Calibration results, settings, register block, flags, coarse code | 0 |
 | Any register no rule names | 0.5 a bit |
-| q inputs (StrongARM latch nodes, about half fall and precharge) | 1 a bit |
+| q inputs (latches that follow their taps while CKR is low, up to 72 of 180 rising and falling each cycle at fast) | 0.8 a bit |
 | cnt inputs (divider state) | 4 a bit |
 
 The Liberty of each corner is used: sg13g2_stdcell_typ_1p20V_25C at typ, sg13g2_stdcell_slow_1p08V_125C at slow and sg13g2_stdcell_fast_1p32V_m40C at fast. The kit has no Liberty at 1.14 V or 1.26 V, so the switching charge is scaled by the ratio of the corner's supply to the Liberty's. The leakage is the Liberty's at its own supply.

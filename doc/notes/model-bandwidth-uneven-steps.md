@@ -45,7 +45,9 @@ clockgen.benches.model`, schematic, with the TDC's earlier sample bank) gave:
 
 So the misses at fast are not scatter of the measurement. The settled steps near the top of the fine range
 are only about 0.6 of the 32-code mean there. We keep the settled runs, because the model's gain should
-rest on true steps. The CI figures of this attempt are in the README.
+rest on true steps. In the CI run of the commit that brought the relock run into CI, whose model also steps
+its modulator as the logic does, the row was met at typ (1.683 to 1.959 MHz) and missed at slow (1.520 MHz
+at N = 10, K = 1) and fast (1.037 and 1.159 MHz at N = 8 and 9).
 
 ## Third attempt: a wider margin for the coarse step
 

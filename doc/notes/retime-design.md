@@ -58,7 +58,7 @@ Schematic with estimated wire loads, each corner from `python3 -m clockgen.deck 
 | count_errors | 0 | 0 | 0 | 0 |
 | CPU (s) | 425 | 393 | 378 | 445 |
 
-FREF_B to CKR moves by one CKV period at the wrap and otherwise shrinks by about 1.1 ps a step, so CKR is timed by the CKV edge at every corner. The count advances by 3 a step and by 4 at the wrap, as it should. At slow the phase sits on a reading boundary: the reading drops from 36 to 35 one step before the wrap, and after the wrap the phase lies 0.99 tap below that step, which is the thermometer's own quantization of one tap and meets the limit with nothing to spare. The typ and first slow columns cover 10 to 1 ps ahead of the bisection's point and the present deck 9 to 0 ps, so they differ only in the first and last step. The present deck at typ (`make sweep CORNER=typ`) gave departure_taps = 0.144 and count_errors = 0 in 412 s of CPU.
+FREF_B to CKR moves by one CKV period at the wrap and otherwise shrinks by about 1.1 ps a step, so CKR is timed by the CKV edge at every corner. The count advances by 3 a step and by 4 at the wrap, as it should. At slow the phase sits on a reading boundary: the reading drops from 36 to 35 one step before the wrap, and after the wrap the phase lies 0.99 tap below that step, which is the thermometer's own quantization of one tap and meets the limit with nothing to spare. The typ and first slow columns cover 10 to 1 ps ahead of the bisection's point and the present deck 9 to 0 ps, so they differ only in the first and last step. The present deck at typ (`make sweep CORNER=typ`) gave departure_taps = 0.144 and count_errors = 0 in 412 s of CPU. These figures are of the TDC's sense-amplifier bank. With the clocked-inverter bank the sweep gave departure_taps of 0.26, 0.20 and 0.96 at typ, slow and fast and no count errors (note "TDC sample bank cost").
 
 The first complete runs, with FREF high for 1.5 periods, read 0 taps after the wrap (see "Retime sweep read tap 0 low"). The count errors of the earlier runs (1 at typ with FREF high for 1.5 periods, 2 at fast with 1.75 periods) were a rounding fault of the deck (see "Retime sweep counted errors that were not there"), and the departures of 3.3 taps at typ and 2.2 at fast came from timing the taps on the first edge (see "Retime sweep took the tap delay from the wrong edge"). A walk of ten steps that started 10 ps ahead of the bisection's point failed at fast, with the wrap at its last step (see "Retime sweep walk missed the wrap").
 
