@@ -365,9 +365,9 @@ def dither_state(data, setting, fref, k0):
 
 
 def model_table(setting, preset, costs):
-    """Settling and overshoot errors of the transistors against the model's run of the same start, in %.
+    """The model's DCO table for the relock comparison.
 
-    The model's table holds the open-ring periods of MODEL_WINDOW codes either side of the retained code,
+    It holds the open-ring periods of MODEL_WINDOW codes either side of the retained code,
     measured as the model bench measures them, and fitted to the loop deck: the retained code gives N x FREF,
     and the mean step over the code runs' codes equals the one they measured. The open ring runs about 1 %
     off the loop deck, and its short launch pulses read fine steps low (see the note on the open-ring step
