@@ -8,7 +8,7 @@ CONFIG := signoff/clockgen.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup loop test rtl dco tdc decks signoff clean
+.PHONY: all setup loop test rtl dco tdc decks layout signoff clean
 
 all: loop
 
@@ -47,14 +47,30 @@ decks: setup
 sweep: setup
 	python3 -m clockgen.deck benches/retime_tdc.sp --corner $(CORNER)
 
+# drawn fine stage
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/gds/dco_fine.gds
+
+build/gds/dco_fine.gds: layout/dco_fine.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/dco_fine.py -rd output=$@
+
+.PHONY: layout-plot
+layout-plot: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
+
 test: setup rtl
 	python3 -m pytest -q tests
 
-signoff: setup rtl
-	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue;; esac; \
-		signoff run $$config || exit 1; \
-	done
+# Every run starts at once, because sign-off orders them by the specification's rows, the DCO's first, and
+# the loop bench's relock runs set the wall time. The other benches run at a lower priority, and so does the
+# drawn fine stage's sign-off beside it.
+SIGNOFF_JOBS := 20
+signoff: setup rtl layout
+	nice -n 10 signoff run signoff/dco_fine.toml -j 3 > build/signoff-dco_fine.log 2>&1 & drawn=$$!; \
+	signoff run signoff/clockgen.toml -j $(SIGNOFF_JOBS); loop=$$?; \
+	wait $$drawn; fine=$$?; cat build/signoff-dco_fine.log; \
+	test $$loop -eq 0 && test $$fine -eq 0
 
 clean:
 	rm -rf build

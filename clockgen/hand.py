@@ -4,7 +4,6 @@ import argparse
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 from . import spice
@@ -24,11 +23,8 @@ def main(argv=None):
     header = folder / "header.spice"
     header.write_text(spice.header(args.corner))
 
-    # The leaf cells as sign-off lists them, schematics with their estimated wire loads.
-    library = tomllib.loads(spice.CONFIGURATION.read_text())["library"]
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((spice.ROOT / library["schematic"].format(cell=cell)).read_text()
-                               for cell in library["cells"]))
+    netlist.write_text(spice.cell_netlists())
 
     environment = os.environ | {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
                                 "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": args.corner,

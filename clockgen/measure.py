@@ -256,6 +256,25 @@ def negative_steps(periods):
     return [int(i) for i in np.nonzero(np.diff(periods) < 0)[0]]
 
 
+def segment_steps(periods, split):
+    """Mean period steps from code 0 to split and from split to the last code, as a pair."""
+    periods = _series(periods, "periods", 3)
+    if not 0 < split < len(periods) - 1:
+        raise ValueError(f"split {split} leaves no step on one side of {len(periods)} codes")
+    below = (periods[split] - periods[0]) / split
+    above = (periods[-1] - periods[split]) / (len(periods) - 1 - split)
+    return float(below), float(above)
+
+
+def step_ratio(periods):
+    """Largest over smallest successive difference of a period sequence."""
+    steps = np.diff(_series(periods, "periods", 2))
+    smallest = steps.min()
+    if not smallest > 0:
+        raise ValueError(f"smallest step is {smallest:.6g} at index {int(np.argmin(steps))}, no ratio to give")
+    return float(steps.max() / smallest)
+
+
 def overlap_pct(period_f0, period_f255):
     """Smallest overlap in percent of the fine range over the coarse step, over K = 0 to 14."""
     low = _series(period_f0, "period_f0", 2)

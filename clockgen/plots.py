@@ -35,10 +35,13 @@ def tuning(dco_folder, out):
         coarse.plot(range(16), 1e6 / table[name], marker=".", label=f"F = {name.removeprefix('coarse_f')}")
     coarse.set(xlabel="coarse code K", ylabel="frequency (MHz)")
     coarse.legend()
-    fine_name = next(name for name in table if name.startswith("fine_k"))
-    fine.plot(range(256), table[fine_name], linewidth=1)
-    fine.set(xlabel=f"fine code F (K = {fine_name.removeprefix('fine_k')})", ylabel="period (ps)")
-    figure.suptitle(f"DCO tuning, open ring, schematic ({title.split(',')[0]})", fontsize=10)
+    if "fine_stage" not in table:
+        raise ValueError("the dco bench's table holds no fine_stage sweep")
+    delays = table["fine_stage"]
+    fine.plot(range(256), delays - delays[0], linewidth=1)
+    fine.set(xlabel="fine code F", ylabel="period change from F = 0 (ps)")
+    figure.suptitle(f"DCO tuning, coarse in the open ring, fine through the extracted fine stage "
+                    f"({title.split(',')[0]})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

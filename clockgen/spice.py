@@ -54,6 +54,43 @@ def header(name):
     return "\n".join(lines) + "\n"
 
 
+def _layouts():
+    configuration = tomllib.loads(CONFIGURATION.read_text())
+    library = configuration["library"]
+    own = {entry["name"]: entry.get("layout", "") for entry in configuration.get("cell", [])}
+    return library, {cell: own.get(cell, library.get("layout", "")).format(cell=cell) for cell in library["cells"]}
+
+
+def drawn(cell):
+    """Whether sign-off simulates this cell from its layout."""
+    return bool(_layouts()[1].get(cell))
+
+
+def cell_netlists():
+    """The leaf cells as sign-off simulates them: the extracted netlist of a drawn cell, else the schematic.
+
+    A drawn cell is extracted by `signoff extract`, which takes seconds, whenever its netlist is missing or
+    older than its layout.
+    """
+    library, layouts = _layouts()
+    texts = []
+    for cell in library["cells"]:
+        layout = layouts[cell]
+        if not layout:
+            texts.append((ROOT / library["schematic"].format(cell=cell)).read_text())
+            continue
+        gds, extracted = ROOT / layout, ROOT / "build" / "extracted" / f"{cell}.spice"
+        if not gds.exists():
+            raise SimulationError(f"{layout} is missing; run 'make layout'")
+        if not extracted.exists() or extracted.stat().st_mtime < gds.stat().st_mtime:
+            done = subprocess.run(["signoff", "extract", str(CONFIGURATION.relative_to(ROOT)), cell], cwd=ROOT,
+                                  capture_output=True, text=True)
+            if done.returncode != 0 or not extracted.exists():
+                raise SimulationError(f"signoff extract of {cell} failed: {(done.stdout + done.stderr).strip()}")
+        texts.append(extracted.read_text())
+    return "".join(text if text.endswith("\n") else text + "\n" for text in texts)
+
+
 def spiceinit(folder):
     """Write the start-up file that loads the kit's compiled models."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")

@@ -7,7 +7,6 @@ import os
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from . import spice
@@ -35,10 +34,8 @@ def corner_setting(corner, folder):
     entry = spice.corner(corner)
     header = folder / "header.spice"
     header.write_text(f"* {corner}\n" + spice.header(corner))
-    library = tomllib.loads(spice.CONFIGURATION.read_text())["library"]
-    cells = [f"* {cell}\n" + (spice.ROOT / library["schematic"].format(cell=cell)).read_text() for cell in library["cells"]]
     netlist = folder / "cells.spice"
-    netlist.write_text("* The cells of the DCO tables\n" + "\n".join(cells))
+    netlist.write_text("* The cells of the DCO tables\n" + spice.cell_netlists())
     os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
                       SIGNOFF_CORNER=corner, SIGNOFF_VDD=str(entry["vdd"]), SIGNOFF_TEMP=str(entry["temp"]))
     return Setting()
@@ -72,8 +69,9 @@ def build(corner, folder):
         "command": COMMAND.format(corner=corner),
         "corner": corner,
         "commit": commit(),
-        "source": "open-ring single-edge delays of the dco bench (rise plus fall), schematic, fine sweep at a "
-                  f"{bench.FINE_STEP_LIMIT * 1e12:g} ps step limit",
+        "source": "open-ring single-edge delays of the dco bench (rise plus fall), fine stage "
+                  f"{'extracted from its layout' if spice.drawn('dco_fine') else 'schematic'}, other blocks "
+                  f"schematic, fine sweep at a {bench.FINE_STEP_LIMIT * 1e12:g} ps step limit",
         "calibration_code": calibration,
         "tap_s": tap,
         "dither_s": dither,

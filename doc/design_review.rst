@@ -128,11 +128,16 @@ the part it needs is on the pending list (signoff/pending).
      - The four-device interpolator leg is not monotonic by construction and its steps are uneven
        (-2.37 ps at typical, -7.66 ps at slow), and the two segments' mean steps differ 1.6 to 1.
      - high
-     - Identical legs with shorted outputs, each driving fine_out from va or vb, with dummies cut to
-       about 0.2 c. This comes with the drawn fine stage.
-     - dco bench rows dco_monotonic and dco_monotonic_mismatch: *not built* (the rebuilt fine stage).
-       The open-ring fine run itself reads steps with up to 2.5 ps of scatter (see the note on the
-       open-ring step error).
+     - 128 identical legs of two clocked inverters with shorted outputs, each driving fine_out from va or
+       vb as its itp bit selects, and 78 dummy units on B. The stage is drawn (layout/dco_fine.py), and
+       the DCO, model and loop benches simulate its extracted netlist.
+     - dco bench rows dco_monotonic and dco_monotonic_mismatch on the extracted stage, with the fine steps
+       from the fine stage's own deck and both segments' mean steps and the step ratio printed. Row
+       fine_monotonic of the fine stage's own configuration (signoff/dco_fine.toml, bench fine) at every
+       corner. DRC, LVS and extraction of the drawing in the same configuration, and the layout fault
+       layout_leg_b_on_a (one leg's B input wired to va), which LVS must catch. Unit tests of the fine
+       bench's reading of its log (tests/test_fine.py) and of the segment and ratio figures
+       (tests/test_measure.py, tests/test_dco.py).
    * - 13
      - Every block hung on an ideal source and the logic drew nothing, so a supply current at the
        reference rate could not reach the ring.

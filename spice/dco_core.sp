@@ -27,22 +27,22 @@ XMPI y yb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u
 * first mux level, one per tap and mux
 .subckt dco_tap_cinv a en enb y vdd vss
 XMPI q a vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   ; every tap sees the same two mux inputs whatever K is
-XMPE y enb q vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMNE y en r vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPE y enb q vdd sg13_lv_pmos w=0.8u l=0.13u ng=2 as=0.272p ad=0.136p ps=2.28u pd=1.48u   ; two fingers share the output diffusion, a quarter of the load on ga
+XMNE y en r vss sg13_lv_nmos w=0.5u l=0.13u ng=2 as=0.17p ad=0.085p ps=1.68u pd=1.18u
 XMNI r a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends dco_tap_cinv
 
 * second mux level, one per group of four taps
 .subckt dco_group_cinv a en enb y vdd vss
 XMPI q a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; drives the 5/10 um va or vb driver
-XMPE y enb q vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNE y en r vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPE y enb q vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=6.68u pd=3.68u   ; folded, the four group outputs are most of the load on ma
+XMNE y en r vss sg13_lv_nmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.255p ps=3.68u pd=2.18u
 XMNI r a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends dco_group_cinv
 
 .subckt dco_driver a y vdd vss
-XMN y a vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; drives 128 varactor units and 128 leg inputs
-XMP y a vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMN y a vss vss sg13_lv_nmos w=5u l=0.13u ng=4 as=1.275p ad=0.85p ps=10.68u pd=5.68u   ; drives 128 varactor units and 128 leg inputs, four fingers halve its drain on va
+XMP y a vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 as=2.55p ad=1.7p ps=20.68u pd=10.68u
 .ends dco_driver
 
 * gate-only load standing in for a mux input

@@ -1,16 +1,27 @@
 * DCO fine stage: switched varactors on A, dummies on B, 128-leg interpolator
 
-.subckt dco_varactor plate gate vss
 * The channel forms from the plate while the gate is high, so the unit adds capacitance below plate = vdd - Vt.
-XMV plate gate plate vss sg13_lv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 0.45 um long puts the varactor segment near half the fine range
+.subckt dco_varactor plate gate vss
+XMV plate gate plate vss sg13_lv_nmos w=0.3u l=0.44u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; 0.44 um long sets the varactor segment near 0.6 of a coarse step
 .ends dco_varactor
 
-* A leg pulls its output up from va while itp is low and down from vb while itp is high.
-.subckt dco_leg va vb itp out vi vj vdd vss
-XMPA pa va vi vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; minimum legs, 128 of them drive fine_out
-XMPS out itp pa vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMNS out itp nb vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMNB nb vb vj vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* A leg drives out from va while itp is low and from vb while itp is high. Both clocked inverters load va
+* and vb whatever itp is, so moving a leg changes no other leg's input edge and can only delay out.
+.subckt dco_leg va vb itp out vdd vss
+XMNI itpb itp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMPI itpb itp vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* from A
+XMPA pa va vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u   ; minimum legs, wider ones load va and vb more than they add drive
+XMPAS out itp pa vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.0255p ps=0.7u pd=0.64u   ; output diffusion shared with the B side
+XMNAS out itpb na vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.0255p ps=0.7u pd=0.64u
+XMNA na va vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
+
+* from B
+XMPB pb vb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
+XMPBS out itpb pb vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.0255p ps=0.7u pd=0.64u
+XMNBS out itp nb vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.0255p ps=0.7u pd=0.64u
+XMNB nb vb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
 .ends dco_leg
 
 .subckt dco_fine
@@ -33,7 +44,7 @@ XMNB nb vb vj vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u
 + itp112 itp113 itp114 itp115 itp116 itp117 itp118 itp119 itp120 itp121 itp122 itp123 itp124 itp125 itp126 itp127
 + fine_out vdd vss
 
-* varactor units on A
+* varactor units on A, filled from unit 0 as F rises to 128
 Xvar0 va dcv0 vss dco_varactor
 Xvar1 va dcv1 vss dco_varactor
 Xvar2 va dcv2 vss dco_varactor
@@ -163,153 +174,214 @@ Xvar125 va dcv125 vss dco_varactor
 Xvar126 va dcv126 vss dco_varactor
 Xvar127 va dcv127 vss dco_varactor
 
-* dummy units on B, held on
-XMD vb vdd vb vss sg13_lv_nmos w=39u l=0.45u ng=130 as=7.455p ad=7.455p ps=89u pd=89u   ; 130 units of 0.3 um in one device, they set how far B lags A
+* 78 dummy units on B, held on, put B about 0.2 of a coarse step behind the fully loaded A
+Xdum0 vb vdd vss dco_varactor
+Xdum1 vb vdd vss dco_varactor
+Xdum2 vb vdd vss dco_varactor
+Xdum3 vb vdd vss dco_varactor
+Xdum4 vb vdd vss dco_varactor
+Xdum5 vb vdd vss dco_varactor
+Xdum6 vb vdd vss dco_varactor
+Xdum7 vb vdd vss dco_varactor
+Xdum8 vb vdd vss dco_varactor
+Xdum9 vb vdd vss dco_varactor
+Xdum10 vb vdd vss dco_varactor
+Xdum11 vb vdd vss dco_varactor
+Xdum12 vb vdd vss dco_varactor
+Xdum13 vb vdd vss dco_varactor
+Xdum14 vb vdd vss dco_varactor
+Xdum15 vb vdd vss dco_varactor
+Xdum16 vb vdd vss dco_varactor
+Xdum17 vb vdd vss dco_varactor
+Xdum18 vb vdd vss dco_varactor
+Xdum19 vb vdd vss dco_varactor
+Xdum20 vb vdd vss dco_varactor
+Xdum21 vb vdd vss dco_varactor
+Xdum22 vb vdd vss dco_varactor
+Xdum23 vb vdd vss dco_varactor
+Xdum24 vb vdd vss dco_varactor
+Xdum25 vb vdd vss dco_varactor
+Xdum26 vb vdd vss dco_varactor
+Xdum27 vb vdd vss dco_varactor
+Xdum28 vb vdd vss dco_varactor
+Xdum29 vb vdd vss dco_varactor
+Xdum30 vb vdd vss dco_varactor
+Xdum31 vb vdd vss dco_varactor
+Xdum32 vb vdd vss dco_varactor
+Xdum33 vb vdd vss dco_varactor
+Xdum34 vb vdd vss dco_varactor
+Xdum35 vb vdd vss dco_varactor
+Xdum36 vb vdd vss dco_varactor
+Xdum37 vb vdd vss dco_varactor
+Xdum38 vb vdd vss dco_varactor
+Xdum39 vb vdd vss dco_varactor
+Xdum40 vb vdd vss dco_varactor
+Xdum41 vb vdd vss dco_varactor
+Xdum42 vb vdd vss dco_varactor
+Xdum43 vb vdd vss dco_varactor
+Xdum44 vb vdd vss dco_varactor
+Xdum45 vb vdd vss dco_varactor
+Xdum46 vb vdd vss dco_varactor
+Xdum47 vb vdd vss dco_varactor
+Xdum48 vb vdd vss dco_varactor
+Xdum49 vb vdd vss dco_varactor
+Xdum50 vb vdd vss dco_varactor
+Xdum51 vb vdd vss dco_varactor
+Xdum52 vb vdd vss dco_varactor
+Xdum53 vb vdd vss dco_varactor
+Xdum54 vb vdd vss dco_varactor
+Xdum55 vb vdd vss dco_varactor
+Xdum56 vb vdd vss dco_varactor
+Xdum57 vb vdd vss dco_varactor
+Xdum58 vb vdd vss dco_varactor
+Xdum59 vb vdd vss dco_varactor
+Xdum60 vb vdd vss dco_varactor
+Xdum61 vb vdd vss dco_varactor
+Xdum62 vb vdd vss dco_varactor
+Xdum63 vb vdd vss dco_varactor
+Xdum64 vb vdd vss dco_varactor
+Xdum65 vb vdd vss dco_varactor
+Xdum66 vb vdd vss dco_varactor
+Xdum67 vb vdd vss dco_varactor
+Xdum68 vb vdd vss dco_varactor
+Xdum69 vb vdd vss dco_varactor
+Xdum70 vb vdd vss dco_varactor
+Xdum71 vb vdd vss dco_varactor
+Xdum72 vb vdd vss dco_varactor
+Xdum73 vb vdd vss dco_varactor
+Xdum74 vb vdd vss dco_varactor
+Xdum75 vb vdd vss dco_varactor
+Xdum76 vb vdd vss dco_varactor
+Xdum77 vb vdd vss dco_varactor
 
-* interpolator legs
-Xleg0 va vb itp0 fine_out vi vj vdd vss dco_leg
-Xleg1 va vb itp1 fine_out vi vj vdd vss dco_leg
-Xleg2 va vb itp2 fine_out vi vj vdd vss dco_leg
-Xleg3 va vb itp3 fine_out vi vj vdd vss dco_leg
-Xleg4 va vb itp4 fine_out vi vj vdd vss dco_leg
-Xleg5 va vb itp5 fine_out vi vj vdd vss dco_leg
-Xleg6 va vb itp6 fine_out vi vj vdd vss dco_leg
-Xleg7 va vb itp7 fine_out vi vj vdd vss dco_leg
-Xleg8 va vb itp8 fine_out vi vj vdd vss dco_leg
-Xleg9 va vb itp9 fine_out vi vj vdd vss dco_leg
-Xleg10 va vb itp10 fine_out vi vj vdd vss dco_leg
-Xleg11 va vb itp11 fine_out vi vj vdd vss dco_leg
-Xleg12 va vb itp12 fine_out vi vj vdd vss dco_leg
-Xleg13 va vb itp13 fine_out vi vj vdd vss dco_leg
-Xleg14 va vb itp14 fine_out vi vj vdd vss dco_leg
-Xleg15 va vb itp15 fine_out vi vj vdd vss dco_leg
-Xleg16 va vb itp16 fine_out vi vj vdd vss dco_leg
-Xleg17 va vb itp17 fine_out vi vj vdd vss dco_leg
-Xleg18 va vb itp18 fine_out vi vj vdd vss dco_leg
-Xleg19 va vb itp19 fine_out vi vj vdd vss dco_leg
-Xleg20 va vb itp20 fine_out vi vj vdd vss dco_leg
-Xleg21 va vb itp21 fine_out vi vj vdd vss dco_leg
-Xleg22 va vb itp22 fine_out vi vj vdd vss dco_leg
-Xleg23 va vb itp23 fine_out vi vj vdd vss dco_leg
-Xleg24 va vb itp24 fine_out vi vj vdd vss dco_leg
-Xleg25 va vb itp25 fine_out vi vj vdd vss dco_leg
-Xleg26 va vb itp26 fine_out vi vj vdd vss dco_leg
-Xleg27 va vb itp27 fine_out vi vj vdd vss dco_leg
-Xleg28 va vb itp28 fine_out vi vj vdd vss dco_leg
-Xleg29 va vb itp29 fine_out vi vj vdd vss dco_leg
-Xleg30 va vb itp30 fine_out vi vj vdd vss dco_leg
-Xleg31 va vb itp31 fine_out vi vj vdd vss dco_leg
-Xleg32 va vb itp32 fine_out vi vj vdd vss dco_leg
-Xleg33 va vb itp33 fine_out vi vj vdd vss dco_leg
-Xleg34 va vb itp34 fine_out vi vj vdd vss dco_leg
-Xleg35 va vb itp35 fine_out vi vj vdd vss dco_leg
-Xleg36 va vb itp36 fine_out vi vj vdd vss dco_leg
-Xleg37 va vb itp37 fine_out vi vj vdd vss dco_leg
-Xleg38 va vb itp38 fine_out vi vj vdd vss dco_leg
-Xleg39 va vb itp39 fine_out vi vj vdd vss dco_leg
-Xleg40 va vb itp40 fine_out vi vj vdd vss dco_leg
-Xleg41 va vb itp41 fine_out vi vj vdd vss dco_leg
-Xleg42 va vb itp42 fine_out vi vj vdd vss dco_leg
-Xleg43 va vb itp43 fine_out vi vj vdd vss dco_leg
-Xleg44 va vb itp44 fine_out vi vj vdd vss dco_leg
-Xleg45 va vb itp45 fine_out vi vj vdd vss dco_leg
-Xleg46 va vb itp46 fine_out vi vj vdd vss dco_leg
-Xleg47 va vb itp47 fine_out vi vj vdd vss dco_leg
-Xleg48 va vb itp48 fine_out vi vj vdd vss dco_leg
-Xleg49 va vb itp49 fine_out vi vj vdd vss dco_leg
-Xleg50 va vb itp50 fine_out vi vj vdd vss dco_leg
-Xleg51 va vb itp51 fine_out vi vj vdd vss dco_leg
-Xleg52 va vb itp52 fine_out vi vj vdd vss dco_leg
-Xleg53 va vb itp53 fine_out vi vj vdd vss dco_leg
-Xleg54 va vb itp54 fine_out vi vj vdd vss dco_leg
-Xleg55 va vb itp55 fine_out vi vj vdd vss dco_leg
-Xleg56 va vb itp56 fine_out vi vj vdd vss dco_leg
-Xleg57 va vb itp57 fine_out vi vj vdd vss dco_leg
-Xleg58 va vb itp58 fine_out vi vj vdd vss dco_leg
-Xleg59 va vb itp59 fine_out vi vj vdd vss dco_leg
-Xleg60 va vb itp60 fine_out vi vj vdd vss dco_leg
-Xleg61 va vb itp61 fine_out vi vj vdd vss dco_leg
-Xleg62 va vb itp62 fine_out vi vj vdd vss dco_leg
-Xleg63 va vb itp63 fine_out vi vj vdd vss dco_leg
-Xleg64 va vb itp64 fine_out vi vj vdd vss dco_leg
-Xleg65 va vb itp65 fine_out vi vj vdd vss dco_leg
-Xleg66 va vb itp66 fine_out vi vj vdd vss dco_leg
-Xleg67 va vb itp67 fine_out vi vj vdd vss dco_leg
-Xleg68 va vb itp68 fine_out vi vj vdd vss dco_leg
-Xleg69 va vb itp69 fine_out vi vj vdd vss dco_leg
-Xleg70 va vb itp70 fine_out vi vj vdd vss dco_leg
-Xleg71 va vb itp71 fine_out vi vj vdd vss dco_leg
-Xleg72 va vb itp72 fine_out vi vj vdd vss dco_leg
-Xleg73 va vb itp73 fine_out vi vj vdd vss dco_leg
-Xleg74 va vb itp74 fine_out vi vj vdd vss dco_leg
-Xleg75 va vb itp75 fine_out vi vj vdd vss dco_leg
-Xleg76 va vb itp76 fine_out vi vj vdd vss dco_leg
-Xleg77 va vb itp77 fine_out vi vj vdd vss dco_leg
-Xleg78 va vb itp78 fine_out vi vj vdd vss dco_leg
-Xleg79 va vb itp79 fine_out vi vj vdd vss dco_leg
-Xleg80 va vb itp80 fine_out vi vj vdd vss dco_leg
-Xleg81 va vb itp81 fine_out vi vj vdd vss dco_leg
-Xleg82 va vb itp82 fine_out vi vj vdd vss dco_leg
-Xleg83 va vb itp83 fine_out vi vj vdd vss dco_leg
-Xleg84 va vb itp84 fine_out vi vj vdd vss dco_leg
-Xleg85 va vb itp85 fine_out vi vj vdd vss dco_leg
-Xleg86 va vb itp86 fine_out vi vj vdd vss dco_leg
-Xleg87 va vb itp87 fine_out vi vj vdd vss dco_leg
-Xleg88 va vb itp88 fine_out vi vj vdd vss dco_leg
-Xleg89 va vb itp89 fine_out vi vj vdd vss dco_leg
-Xleg90 va vb itp90 fine_out vi vj vdd vss dco_leg
-Xleg91 va vb itp91 fine_out vi vj vdd vss dco_leg
-Xleg92 va vb itp92 fine_out vi vj vdd vss dco_leg
-Xleg93 va vb itp93 fine_out vi vj vdd vss dco_leg
-Xleg94 va vb itp94 fine_out vi vj vdd vss dco_leg
-Xleg95 va vb itp95 fine_out vi vj vdd vss dco_leg
-Xleg96 va vb itp96 fine_out vi vj vdd vss dco_leg
-Xleg97 va vb itp97 fine_out vi vj vdd vss dco_leg
-Xleg98 va vb itp98 fine_out vi vj vdd vss dco_leg
-Xleg99 va vb itp99 fine_out vi vj vdd vss dco_leg
-Xleg100 va vb itp100 fine_out vi vj vdd vss dco_leg
-Xleg101 va vb itp101 fine_out vi vj vdd vss dco_leg
-Xleg102 va vb itp102 fine_out vi vj vdd vss dco_leg
-Xleg103 va vb itp103 fine_out vi vj vdd vss dco_leg
-Xleg104 va vb itp104 fine_out vi vj vdd vss dco_leg
-Xleg105 va vb itp105 fine_out vi vj vdd vss dco_leg
-Xleg106 va vb itp106 fine_out vi vj vdd vss dco_leg
-Xleg107 va vb itp107 fine_out vi vj vdd vss dco_leg
-Xleg108 va vb itp108 fine_out vi vj vdd vss dco_leg
-Xleg109 va vb itp109 fine_out vi vj vdd vss dco_leg
-Xleg110 va vb itp110 fine_out vi vj vdd vss dco_leg
-Xleg111 va vb itp111 fine_out vi vj vdd vss dco_leg
-Xleg112 va vb itp112 fine_out vi vj vdd vss dco_leg
-Xleg113 va vb itp113 fine_out vi vj vdd vss dco_leg
-Xleg114 va vb itp114 fine_out vi vj vdd vss dco_leg
-Xleg115 va vb itp115 fine_out vi vj vdd vss dco_leg
-Xleg116 va vb itp116 fine_out vi vj vdd vss dco_leg
-Xleg117 va vb itp117 fine_out vi vj vdd vss dco_leg
-Xleg118 va vb itp118 fine_out vi vj vdd vss dco_leg
-Xleg119 va vb itp119 fine_out vi vj vdd vss dco_leg
-Xleg120 va vb itp120 fine_out vi vj vdd vss dco_leg
-Xleg121 va vb itp121 fine_out vi vj vdd vss dco_leg
-Xleg122 va vb itp122 fine_out vi vj vdd vss dco_leg
-Xleg123 va vb itp123 fine_out vi vj vdd vss dco_leg
-Xleg124 va vb itp124 fine_out vi vj vdd vss dco_leg
-Xleg125 va vb itp125 fine_out vi vj vdd vss dco_leg
-Xleg126 va vb itp126 fine_out vi vj vdd vss dco_leg
-Xleg127 va vb itp127 fine_out vi vj vdd vss dco_leg
-
-* The legs only act between the A and B edges of a rising fine_out. vi is cut once vb has fallen and vj while
-* va is high, so the rest of each edge comes from the two fixed drivers below whatever F is.
-XMNG vbb vb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPG vbb vb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPV vi vbb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=1 as=20.4p ad=20.4p ps=120.7u pd=120.7u   ; wide, the leg current barely drops across it
-XMNH vab va vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; small, every gate on va costs fmax
-XMPH vab va vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNJ vj vab vss vss sg13_lv_nmos w=30u l=0.13u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
-
-* fixed fine_out drivers
-XMNF fine_out va vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; falling edge from A alone
-XMPF1 fine_out va pf vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; rising edge completed once both A and B are low
-XMPF2 pf vb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Cw_vi vi vss 2f   ; 20 um of Metal2 along the legs
-Cw_vj vj vss 2f   ; 20 um of Metal2 along the legs
+* interpolator legs, moved from A to B from leg 0 as F rises above 128
+Xleg0 va vb itp0 fine_out vdd vss dco_leg
+Xleg1 va vb itp1 fine_out vdd vss dco_leg
+Xleg2 va vb itp2 fine_out vdd vss dco_leg
+Xleg3 va vb itp3 fine_out vdd vss dco_leg
+Xleg4 va vb itp4 fine_out vdd vss dco_leg
+Xleg5 va vb itp5 fine_out vdd vss dco_leg
+Xleg6 va vb itp6 fine_out vdd vss dco_leg
+Xleg7 va vb itp7 fine_out vdd vss dco_leg
+Xleg8 va vb itp8 fine_out vdd vss dco_leg
+Xleg9 va vb itp9 fine_out vdd vss dco_leg
+Xleg10 va vb itp10 fine_out vdd vss dco_leg
+Xleg11 va vb itp11 fine_out vdd vss dco_leg
+Xleg12 va vb itp12 fine_out vdd vss dco_leg
+Xleg13 va vb itp13 fine_out vdd vss dco_leg
+Xleg14 va vb itp14 fine_out vdd vss dco_leg
+Xleg15 va vb itp15 fine_out vdd vss dco_leg
+Xleg16 va vb itp16 fine_out vdd vss dco_leg
+Xleg17 va vb itp17 fine_out vdd vss dco_leg
+Xleg18 va vb itp18 fine_out vdd vss dco_leg
+Xleg19 va vb itp19 fine_out vdd vss dco_leg
+Xleg20 va vb itp20 fine_out vdd vss dco_leg
+Xleg21 va vb itp21 fine_out vdd vss dco_leg
+Xleg22 va vb itp22 fine_out vdd vss dco_leg
+Xleg23 va vb itp23 fine_out vdd vss dco_leg
+Xleg24 va vb itp24 fine_out vdd vss dco_leg
+Xleg25 va vb itp25 fine_out vdd vss dco_leg
+Xleg26 va vb itp26 fine_out vdd vss dco_leg
+Xleg27 va vb itp27 fine_out vdd vss dco_leg
+Xleg28 va vb itp28 fine_out vdd vss dco_leg
+Xleg29 va vb itp29 fine_out vdd vss dco_leg
+Xleg30 va vb itp30 fine_out vdd vss dco_leg
+Xleg31 va vb itp31 fine_out vdd vss dco_leg
+Xleg32 va vb itp32 fine_out vdd vss dco_leg
+Xleg33 va vb itp33 fine_out vdd vss dco_leg
+Xleg34 va vb itp34 fine_out vdd vss dco_leg
+Xleg35 va vb itp35 fine_out vdd vss dco_leg
+Xleg36 va vb itp36 fine_out vdd vss dco_leg
+Xleg37 va vb itp37 fine_out vdd vss dco_leg
+Xleg38 va vb itp38 fine_out vdd vss dco_leg
+Xleg39 va vb itp39 fine_out vdd vss dco_leg
+Xleg40 va vb itp40 fine_out vdd vss dco_leg
+Xleg41 va vb itp41 fine_out vdd vss dco_leg
+Xleg42 va vb itp42 fine_out vdd vss dco_leg
+Xleg43 va vb itp43 fine_out vdd vss dco_leg
+Xleg44 va vb itp44 fine_out vdd vss dco_leg
+Xleg45 va vb itp45 fine_out vdd vss dco_leg
+Xleg46 va vb itp46 fine_out vdd vss dco_leg
+Xleg47 va vb itp47 fine_out vdd vss dco_leg
+Xleg48 va vb itp48 fine_out vdd vss dco_leg
+Xleg49 va vb itp49 fine_out vdd vss dco_leg
+Xleg50 va vb itp50 fine_out vdd vss dco_leg
+Xleg51 va vb itp51 fine_out vdd vss dco_leg
+Xleg52 va vb itp52 fine_out vdd vss dco_leg
+Xleg53 va vb itp53 fine_out vdd vss dco_leg
+Xleg54 va vb itp54 fine_out vdd vss dco_leg
+Xleg55 va vb itp55 fine_out vdd vss dco_leg
+Xleg56 va vb itp56 fine_out vdd vss dco_leg
+Xleg57 va vb itp57 fine_out vdd vss dco_leg
+Xleg58 va vb itp58 fine_out vdd vss dco_leg
+Xleg59 va vb itp59 fine_out vdd vss dco_leg
+Xleg60 va vb itp60 fine_out vdd vss dco_leg
+Xleg61 va vb itp61 fine_out vdd vss dco_leg
+Xleg62 va vb itp62 fine_out vdd vss dco_leg
+Xleg63 va vb itp63 fine_out vdd vss dco_leg
+Xleg64 va vb itp64 fine_out vdd vss dco_leg
+Xleg65 va vb itp65 fine_out vdd vss dco_leg
+Xleg66 va vb itp66 fine_out vdd vss dco_leg
+Xleg67 va vb itp67 fine_out vdd vss dco_leg
+Xleg68 va vb itp68 fine_out vdd vss dco_leg
+Xleg69 va vb itp69 fine_out vdd vss dco_leg
+Xleg70 va vb itp70 fine_out vdd vss dco_leg
+Xleg71 va vb itp71 fine_out vdd vss dco_leg
+Xleg72 va vb itp72 fine_out vdd vss dco_leg
+Xleg73 va vb itp73 fine_out vdd vss dco_leg
+Xleg74 va vb itp74 fine_out vdd vss dco_leg
+Xleg75 va vb itp75 fine_out vdd vss dco_leg
+Xleg76 va vb itp76 fine_out vdd vss dco_leg
+Xleg77 va vb itp77 fine_out vdd vss dco_leg
+Xleg78 va vb itp78 fine_out vdd vss dco_leg
+Xleg79 va vb itp79 fine_out vdd vss dco_leg
+Xleg80 va vb itp80 fine_out vdd vss dco_leg
+Xleg81 va vb itp81 fine_out vdd vss dco_leg
+Xleg82 va vb itp82 fine_out vdd vss dco_leg
+Xleg83 va vb itp83 fine_out vdd vss dco_leg
+Xleg84 va vb itp84 fine_out vdd vss dco_leg
+Xleg85 va vb itp85 fine_out vdd vss dco_leg
+Xleg86 va vb itp86 fine_out vdd vss dco_leg
+Xleg87 va vb itp87 fine_out vdd vss dco_leg
+Xleg88 va vb itp88 fine_out vdd vss dco_leg
+Xleg89 va vb itp89 fine_out vdd vss dco_leg
+Xleg90 va vb itp90 fine_out vdd vss dco_leg
+Xleg91 va vb itp91 fine_out vdd vss dco_leg
+Xleg92 va vb itp92 fine_out vdd vss dco_leg
+Xleg93 va vb itp93 fine_out vdd vss dco_leg
+Xleg94 va vb itp94 fine_out vdd vss dco_leg
+Xleg95 va vb itp95 fine_out vdd vss dco_leg
+Xleg96 va vb itp96 fine_out vdd vss dco_leg
+Xleg97 va vb itp97 fine_out vdd vss dco_leg
+Xleg98 va vb itp98 fine_out vdd vss dco_leg
+Xleg99 va vb itp99 fine_out vdd vss dco_leg
+Xleg100 va vb itp100 fine_out vdd vss dco_leg
+Xleg101 va vb itp101 fine_out vdd vss dco_leg
+Xleg102 va vb itp102 fine_out vdd vss dco_leg
+Xleg103 va vb itp103 fine_out vdd vss dco_leg
+Xleg104 va vb itp104 fine_out vdd vss dco_leg
+Xleg105 va vb itp105 fine_out vdd vss dco_leg
+Xleg106 va vb itp106 fine_out vdd vss dco_leg
+Xleg107 va vb itp107 fine_out vdd vss dco_leg
+Xleg108 va vb itp108 fine_out vdd vss dco_leg
+Xleg109 va vb itp109 fine_out vdd vss dco_leg
+Xleg110 va vb itp110 fine_out vdd vss dco_leg
+Xleg111 va vb itp111 fine_out vdd vss dco_leg
+Xleg112 va vb itp112 fine_out vdd vss dco_leg
+Xleg113 va vb itp113 fine_out vdd vss dco_leg
+Xleg114 va vb itp114 fine_out vdd vss dco_leg
+Xleg115 va vb itp115 fine_out vdd vss dco_leg
+Xleg116 va vb itp116 fine_out vdd vss dco_leg
+Xleg117 va vb itp117 fine_out vdd vss dco_leg
+Xleg118 va vb itp118 fine_out vdd vss dco_leg
+Xleg119 va vb itp119 fine_out vdd vss dco_leg
+Xleg120 va vb itp120 fine_out vdd vss dco_leg
+Xleg121 va vb itp121 fine_out vdd vss dco_leg
+Xleg122 va vb itp122 fine_out vdd vss dco_leg
+Xleg123 va vb itp123 fine_out vdd vss dco_leg
+Xleg124 va vb itp124 fine_out vdd vss dco_leg
+Xleg125 va vb itp125 fine_out vdd vss dco_leg
+Xleg126 va vb itp126 fine_out vdd vss dco_leg
+Xleg127 va vb itp127 fine_out vdd vss dco_leg
 
 .ends dco_fine

@@ -80,15 +80,22 @@ def test_a_log_without_its_point_count_fails(monkeypatch):
         dco._simulate(".tran 2e-11 1e-08 0 2e-11\n", Folder(), "dco_fine")
 
 
-def fake_bench(monkeypatch, tmp_path, seed):
+def fine_periods(dip=0.0):
+    """1 ps a code over the varactors and 0.6 ps over the legs, with a rise dip ps early at F = 100."""
+    periods = 2.0 * NS + np.minimum(np.arange(256), 128) * 1.0 * PS + np.maximum(np.arange(256) - 128, 0) * 0.6 * PS
+    periods[100] -= dip * PS
+    return periods
+
+
+def fake_bench(monkeypatch, tmp_path, seed, dip=1.5):
     """Stand-ins for every run, with coarse periods of 200 ps steps and a fine range of 300 ps."""
     for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path)),
                         ("SIGNOFF_CORNER", "typ"), ("SIGNOFF_SEED", seed)):
         monkeypatch.setenv(name, value)
-    rings = []
+    calls = {"rings": [], "fine_sweeps": 0}
 
     def ring(setting, k, f, **options):
-        rings.append((k, f))
+        calls["rings"].append((k, f))
         ring.cpu_s = 10.0
         return 1.0 * NS + k * 0.2 * NS + f * 0.3 * NS / 255
 
@@ -102,31 +109,84 @@ def fake_bench(monkeypatch, tmp_path, seed):
     def coarse(setting, name, fines, table, shortest):
         return {f: [row(k, f) for k in range(16)] for f in fines}, 100.0
 
-    def fine(setting, name, k, table, shortest):
-        rows = [row(k, f) for f in range(256)]
-        rows[100]["rise"] -= 1.5 * PS
-        return rows, 200.0
+    def fine(setting):
+        calls["fine_sweeps"] += 1
+        return fine_periods(dip), 200.0
 
-    for name, function in (("ring_period", ring), ("_pilot", pilot), ("_coarse_runs", coarse), ("_fine_run", fine)):
+    for name, function in (("ring_period", ring), ("_pilot", pilot), ("_coarse_runs", coarse),
+                           ("fine_stage_sweep", fine)):
         monkeypatch.setattr(dco, name, function)
-    return rings
+    return calls
 
 
 def test_corner_run_prints_every_row(monkeypatch, tmp_path, capsys):
-    rings = fake_bench(monkeypatch, tmp_path, "")
+    calls = fake_bench(monkeypatch, tmp_path, "")
     assert dco.main() == 0
-    printed = capsys.readouterr().out
-    assert rings == [(0, 0), (15, 255)]
-    for line in ("fmax_mhz = 1000.00", "fmin_mhz = 232.56", "overlap_pct = 50.00", "cpu_s = 340.0"):
-        assert line in printed
-    # One slow rise at F = 100 makes the step into it -0.32 ps and the step out of it 2.68 ps.
-    assert "step_min_ps = -0.3235" in printed
+    printed = capsys.readouterr()
+    assert calls["rings"] == [(0, 0), (15, 255)]
+    assert calls["fine_sweeps"] == 1
+    for line in ("fmax_mhz = 1000.00", "fmin_mhz = 232.56", "overlap_pct = 50.00", "cpu_s = 340.0",
+                 "step_mean_varactor_ps = 1.0000", "step_mean_leg_ps = 0.6000"):
+        assert line in printed.out
+    # A period 1.5 ps short at F = 100 makes the step into it -0.5 ps and the step out of it 2.5 ps.
+    assert "step_min_ps = -0.5000" in printed.out
+    assert "step_ratio" not in printed.out
+    assert "no step_ratio: the fine step from F = 99 to 100 is -0.5000 ps" in printed.err
 
 
 def test_mismatch_sample_measures_only_the_steps(monkeypatch, tmp_path, capsys):
-    rings = fake_bench(monkeypatch, tmp_path, "3")
+    calls = fake_bench(monkeypatch, tmp_path, "3", dip=0.0)
     assert dco.main() == 0
     printed = capsys.readouterr().out
-    assert rings == []
-    assert "step_min_ps = -0.3235" in printed and "cpu_s = 320.0" in printed
+    assert calls["rings"] == []
+    for line in ("step_min_ps = 0.6000", "step_mean_varactor_ps = 1.0000", "step_mean_leg_ps = 0.6000",
+                 "step_ratio = 1.667", "cpu_s = 320.0"):
+        assert line in printed
     assert "fmax_mhz" not in printed and "fmin_mhz" not in printed and "overlap_pct" not in printed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_ratio_line_is_largest_over_smallest_step(order):
+    steps = np.array([1.0, 2.5, 1.0, 0.5, 1.0])[::order] * PS
+    periods = 2 * NS + np.concatenate(([0.0], np.cumsum(steps)))
+    assert dco.step_ratio_line(periods) == "step_ratio = 5.000"
+
+
+def test_step_ratio_line_names_a_flat_or_reversed_step():
+    assert dco.step_ratio_line(np.array([2.0, 3.0, 3.0, 4.0]) * PS) == \
+        "no step_ratio: the fine step from F = 1 to 2 is 0.0000 ps"
+    assert dco.step_ratio_line(np.array([2.0, 3.0, 4.0, 3.5, 3.7]) * PS) == \
+        "no step_ratio: the fine step from F = 2 to 3 is -0.5000 ps"
+
+
+def test_step_ratio_line_refuses_a_garbled_sweep():
+    with pytest.raises(ValueError, match="not finite"):
+        dco.step_ratio_line(np.array([2.0, np.nan, 4.0]) * PS)
+    with pytest.raises(ValueError, match="1 entries"):
+        dco.step_ratio_line(np.array([2.0]) * PS)
+
+
+class Corner:
+    def preamble(self, title):
+        return f"{title}\n.include header\n.include cells\n"
+
+    folder = "unused"
+
+
+def test_fine_stage_sweep_runs_the_fine_deck_on_the_corner_cells(monkeypatch):
+    decks = []
+    monkeypatch.setattr(dco.fine_stage, "deck", lambda: "title\n.include $ROOT/spice/dco_core.sp\n"
+                        ".include $ROOT/spice/dco_fine.sp\nbody\n")
+    monkeypatch.setattr(dco.spice, "run", lambda text, folder, name: (decks.append(text) or "log", 3.0))
+    monkeypatch.setattr(dco.fine_stage, "samples", lambda log: (np.array([0.0, 1e-9]), None, None))
+    monkeypatch.setattr(dco.fine_stage, "delays", lambda time, value, supply: {("rise", 0): 1.0, ("fall", 0): 2.0})
+    monkeypatch.setattr(dco.fine_stage, "periods", lambda found: np.array([found["rise", 0] + found["fall", 0]]))
+    periods, seconds = dco.fine_stage_sweep(Corner())
+    assert decks == ["title\n.include header\n.include cells\nbody\n"]
+    assert list(periods) == [3.0] and seconds == 3.0
+
+
+def test_fine_stage_sweep_refuses_a_deck_with_other_includes(monkeypatch):
+    monkeypatch.setattr(dco.fine_stage, "deck", lambda: "title\n.include cells.sp\nbody\n")
+    with pytest.raises(dco.spice.SimulationError, match="no longer includes"):
+        dco.fine_stage_sweep(Corner())

@@ -6,8 +6,8 @@ from scipy.optimize import brentq
 from scipy.special import j0, j1
 
 from clockgen.measure import (code_for_period, count_errors, crossings, decode_count, line_delay, lock_error_ps,
-                              mean_period, mean_step, negative_steps, overlap_pct, periods, phase_error_ui, phase_ui, spur_dbc,
-                              step_min, step_response)
+                              mean_period, mean_step, negative_steps, overlap_pct, periods, phase_error_ui, phase_ui, segment_steps,
+                              spur_dbc, step_min, step_ratio, step_response)
 
 F_REF = 50e6
 F_CKV = 600e6
@@ -317,6 +317,58 @@ def test_monotonicity_needs_a_table():
         step_min([1.0])
     with pytest.raises(ValueError, match="periods: 0 entries"):
         negative_steps([])
+
+
+# fine segments and step ratio
+
+def fine_table(varactor, leg):
+    steps = np.concatenate((np.full(128, varactor), np.full(127, leg)))
+    return 1.9e-9 + np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def test_segment_steps_known_answer():
+    # A factor of 2 or swapped segments would miss 0.95 ps and 0.6 ps by 0.35 ps or more.
+    table = fine_table(0.95 * PS, 0.6 * PS)
+    varactor, leg = segment_steps(table, 128)
+    assert varactor == pytest.approx(0.95 * PS, abs=1e-4 * PS)
+    assert leg == pytest.approx(0.6 * PS, abs=1e-4 * PS)
+
+
+def test_segment_steps_span_whole_segments():
+    # A step of 10.6 ps at F = 128 to 129 belongs to the leg segment alone.
+    table = fine_table(1.0 * PS, 1.0 * PS)
+    table[129:] += 10 * PS
+    assert segment_steps(table, 128) == pytest.approx((1.0 * PS, (1.0 + 10.0 / 127) * PS), abs=1e-6 * PS)
+
+
+def test_segment_steps_refuse_bad_tables():
+    table = fine_table(1.0 * PS, 1.0 * PS)
+    with pytest.raises(ValueError, match="no step on one side"):
+        segment_steps(table[:129], 128)
+    with pytest.raises(ValueError, match="periods: 2 entries"):
+        segment_steps(table[:2], 1)
+    table[40] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        segment_steps(table, 128)
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 0.5), (0.5, 2.0)])
+def test_step_ratio_picks_largest_over_smallest(first, second):
+    steps = np.full(30, 1.0)
+    steps[6], steps[21] = first, second
+    table = np.concatenate(([0.0], np.cumsum(steps))) * PS
+    assert step_ratio(table) == pytest.approx(4.0, rel=1e-9)
+
+
+def test_step_ratio_refuses_bad_tables():
+    with pytest.raises(ValueError, match="smallest step is 0"):
+        step_ratio([1.0, 2.0, 2.0, 3.0])
+    with pytest.raises(ValueError, match="smallest step is -1"):
+        step_ratio([1.0, 3.0, 2.0])
+    with pytest.raises(ValueError, match="periods: 1 entries"):
+        step_ratio([1.0])
+    with pytest.raises(ValueError, match="not finite"):
+        step_ratio([1.0, np.nan, 3.0])
 
 
 # fine-coarse overlap

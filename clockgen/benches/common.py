@@ -23,3 +23,13 @@ class Setting:
     def preamble(self, title):
         """Title, corner header and cells, for a deck of this bench."""
         return f"{title}\n.include {self.header}\n.include {self.netlist}\n"
+
+
+# Sign-off starts the benches side by side, and the loop bench's relock runs set the wall time, so the other
+# command benches simulate at a lower priority and take the cores the loop bench leaves.
+BACKGROUND_NICENESS = 10
+
+
+def background():
+    """Lower the priority of this bench and of every simulation it starts."""
+    os.nice(BACKGROUND_NICENESS)

@@ -1,12 +1,13 @@
-"""DCO bench: range, overlap and monotonicity from single-edge delays through the open ring."""
+"""DCO bench: range and overlap from the ring, and monotonicity from the coarse runs and the fine stage's sweep."""
 
 import re
 import sys
 
 import numpy as np
 
+from .. import fine as fine_stage
 from .. import measure, spice
-from .common import Setting
+from .common import Setting, background
 
 FINE_CODES = 256
 COARSE_CODES = 16
@@ -299,6 +300,23 @@ def _fine_run(setting, name, k, table, shortest, max_step=MAX_STEP):
     return rows[LEADS:], cpu
 
 
+def fine_stage_sweep(setting):
+    """Rise plus fall delay in seconds of every fine code through the fine stage and the core's own drivers.
+
+    Only the fine stage and the va and vb drivers' load change with F, so these delays step exactly as the
+    ring period does. The deck is the fine stage's own bench (clockgen.fine), here on this corner's cells.
+    """
+    title, body = fine_stage.deck().split("\n", 1)
+    includes = ".include $ROOT/spice/dco_core.sp\n.include $ROOT/spice/dco_fine.sp\n"
+    if includes not in body:
+        raise spice.SimulationError("the fine stage deck no longer includes the cells where this bench expects")
+    log, seconds = spice.run(setting.preamble(title) + body.replace(includes, ""), setting.folder, "dco_fine_stage")
+    time, value, supply = fine_stage.samples(log)
+    print(f"dco_fine_stage: {seconds:.1f} s CPU, {len(time)} accepted points, {time[-1] * 1e9:.1f} ns",
+          file=sys.stderr, flush=True)
+    return fine_stage.periods(fine_stage.delays(time, value, supply)), seconds
+
+
 def _periods(rows):
     return np.array([row["rise"] + row["fall"] for row in rows])
 
@@ -389,6 +407,15 @@ def calibration_code(period_f0, period_f255):
     return best
 
 
+def step_ratio_line(periods):
+    """The step_ratio line of a fine sweep, or the reason why it has none."""
+    smallest = measure.step_min(periods)
+    if smallest > 0:
+        return f"step_ratio = {measure.step_ratio(periods):.3f}"
+    first = int(np.argmin(np.diff(periods)))
+    return f"no step_ratio: the fine step from F = {first} to {first + 1} is {smallest * 1e12:.4f} ps"
+
+
 def main():
     setting = Setting()
     setting.folder.mkdir(parents=True, exist_ok=True)
@@ -414,23 +441,22 @@ def main():
     pilot = {code: row for code, row in zip(corners, rows)}
     shortest = rows[0]["rise"] + rows[0]["fall"] if sample else fastest
 
-    # Coarse steps, then every fine step at the code the band search picks
+    # Coarse steps through the ring, then every fine step through the fine stage
     rows_by_f, seconds = _coarse_runs(setting, "dco_coarse", COARSE_FINE_CODES, pilot, shortest)
     cpu += seconds
     coarse = {f: _periods(rows) for f, rows in rows_by_f.items()}
-    k = calibration_code(coarse[0], coarse[FINE_CODES - 1])
-    rows, seconds = _fine_run(setting, "dco_fine", k, _table(rows_by_f, [k]), shortest)
+    fine, seconds = fine_stage_sweep(setting)
     cpu += seconds
-    fine = _periods(rows)
+    varactor, leg = measure.segment_steps(fine, FINE_CODES // 2)
 
     step = min(measure.step_min(periods) for periods in [fine, *coarse.values()])
 
     with open(setting.folder / "dco_periods.txt", "w") as table:
         run = f"{setting.corner} sample {setting.seed}" if sample else setting.corner
-        table.write(f"# {run}, periods in ps, fine sweep at K = {k}\n")
+        table.write(f"# {run}, open-ring periods of the coarse runs and rise plus fall delays of the fine stage, in ps\n")
         for f, periods in coarse.items():
             table.write(f"coarse_f{f} " + " ".join(f"{p * 1e12:.3f}" for p in periods) + "\n")
-        table.write(f"fine_k{k} " + " ".join(f"{p * 1e12:.3f}" for p in fine) + "\n")
+        table.write("fine_stage " + " ".join(f"{p * 1e12:.3f}" for p in fine) + "\n")
         if not sample:
             table.write(f"ring_k0_f0 {fastest * 1e12:.3f}\nring_k15_f255 {slowest * 1e12:.3f}\n")
 
@@ -439,13 +465,21 @@ def main():
         print(f"fmin_mhz = {1e-6 / slowest:.2f}")
         print(f"overlap_pct = {measure.overlap_pct(coarse[0], coarse[FINE_CODES - 1]):.2f}")
     print(f"step_min_ps = {step * 1e12:.4f}")
+    print(f"step_mean_varactor_ps = {varactor * 1e12:.4f}")
+    print(f"step_mean_leg_ps = {leg * 1e12:.4f}")
+    ratio = step_ratio_line(fine)
+    if ratio.startswith("step_ratio"):
+        print(ratio)
+    else:
+        print(ratio, file=sys.stderr)
     print(f"cpu_s = {cpu:.1f}")
     return 0
 
 
 if __name__ == "__main__":
+    background()
     try:
         sys.exit(main())
-    except (spice.SimulationError, ValueError, OSError) as failure:
+    except (spice.SimulationError, fine_stage.BenchError, ValueError, OSError) as failure:
         print(f"dco bench stopped: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -39,8 +39,9 @@ MODEL_WINDOW = 20
 # Code run on the loop deck: the logic holds the fine code open loop at one code from the wake edge k0 and
 # at a second one from edge k0 + 1. Each code is timed over N periods, a whole divider cycle, because the
 # divider's load on CKV changes with its state and moves single periods by up to 2 ps. Edge k0 + 1 comes as
-# soon as the first code has had its N periods.
-CODE_SPAN = 4
+# soon as the first code has had its N periods. The loop deck's code lies a few codes from the ring's estimate
+# (221.2 against 219 at typical), so the two codes are eight apart to bracket it in one run.
+CODE_SPAN = 8
 CODE_RUNS = 2
 CODE_START = 2e-9
 CODE_SETTLE = 1e-9

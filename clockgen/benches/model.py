@@ -9,7 +9,7 @@ import numpy as np
 
 from .. import model, spice
 from . import dco
-from .common import Setting
+from .common import Setting, background
 
 RATIOS = range(8, 13)
 JITTER_RATIO = 12
@@ -326,6 +326,7 @@ def main():
 
 
 if __name__ == "__main__":
+    background()
     try:
         sys.exit(main())
     except (spice.SimulationError, model.TableError, model.CalibrationFailed, ValueError, OSError) as failure:

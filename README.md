@@ -32,15 +32,18 @@ logic image in `build/`):
 
 Other targets run one bench or deck at one corner (`CORNER=typ`, `slow` or `fast`): `make dco`, `make tdc`,
 `make sweep` (the retime and TDC sweep), `make decks` (divider, retime and output buffer decks) and
-`make tables` (the DCO tables of the logic bench).
+`make tables` (the DCO tables of the logic bench). `make layout` draws the fine stage into
+build/gds/dco_fine.gds, and `make layout-plot` redraws its picture in doc/plots.
 
 The project needs ngspice 45 with its XSPICE code models and `ivlng` (d_cosim with Icarus), Icarus
-Verilog, Yosys with read_slang (the loop bench synthesizes the logic for its supply current), the IHP
-SG13G2 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`. Python packages (numpy, scipy, matplotlib,
+Verilog, Yosys with read_slang (the loop bench synthesizes the logic for its supply current), KLayout with
+its Python module (the layout script), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off tool
+`signoff`, which runs the kit's DRC, LVS and extraction of the drawn block. Python packages (numpy, scipy, matplotlib,
 pytest, cocotb) are installed by the Makefile from PyPI.
 
 `signoff run signoff/clockgen.toml` judges every row of the specification at the typical, slow and fast
-corners. Its last line is the verdict, and only a last line of `SIGNOFF PASS` means the design is signed
+corners, and `signoff run signoff/dco_fine.toml` signs off the drawn fine stage alone (DRC, LVS, extraction,
+its fine bench and its layout fault); `make signoff` runs both. Its last line is the verdict, and only a last line of `SIGNOFF PASS` means the design is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI
 prints.
 
@@ -150,7 +153,7 @@ part that has locked once keeps them:
 
 1. Ring runs of the DCO alone pick the coarse code that a band search at F = 21 lands on, and a first
    fine code by two secant steps.
-2. Code runs of the whole transistor loop deck hold the fine code open loop at two codes four apart (the
+2. Code runs of the whole transistor loop deck hold the fine code open loop at two codes eight apart (the
    logic's open-loop mode, written through the registers) and time N CKV periods at each. The retained
    code is where the period meets N x FREF, fraction included, between neighbouring measured codes. The
    mean fine step there gives KDCO, and the TDC tap in the same run gives TV. A second code run follows

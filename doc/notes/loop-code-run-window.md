@@ -13,3 +13,9 @@ and the fine step for the normalization is the mean over every measured code. At
 read 1659.45 and 1663.26 ps at F = 203 and 207, and 1664.48 and 1669.88 ps at F = 209 and 213, and the
 retained code is F = 210.62, 0.05 codes from the extrapolation of the first run alone. The lock error at
 fast is 7.6 ps.
+
+With the rebuilt fine stage the typical corner needed two code runs: the ring estimate gave F = 219, and
+the first run read F = 217 and 221 as 1661.42 and 1666.39 ps, so the code for 1666.67 ps (F = 221.22) lay
+just outside the pair (`signoff sim signoff/clockgen.toml loop --corner typ`, schematic). The second run
+cost another 283 s of CPU on the path that sets CI's wall time. The two codes are now eight apart, which
+brackets an offset of up to four codes between the ring and the loop deck in one run.
