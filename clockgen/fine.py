@@ -22,9 +22,10 @@ LAUNCH_OHMS = 1000
 SUPPLY = "vdd_fine"
 BENCH_SUPPLY = "vdd_bench"
 
-# A code's period is exactly 100 steps, so the time points fall alike in every code. At 25 ps the steps read
-# up to 0.15 ps off a 2 ps run near F = 255, at 15 ps up to 0.07 ps.
-MAX_STEP = 15e-12
+# A code's period is exactly 75 steps, so the time points fall alike in every code. At 15 ps the steps read up
+# to 0.07 ps off a 2 ps run, at 20 ps within 0.03 ps of 15 ps for three quarters of the CPU, and at 25 ps up to
+# 0.15 ps off.
+MAX_STEP = 20e-12
 
 # Every code gets a rising launch and, RISE_TO_FALL later, a falling one, and the next code's rising launch
 # follows FALL_TO_RISE after that. A code's lines move CHANGE after its rising launch, when at slow the

@@ -296,16 +296,32 @@ def test_run_without_a_point_count_fails(tmp_path):
         runs.add("bad", 1.0)
 
 
-def test_estimate_records_every_code_it_was_not_given():
+def test_stage_table_moves_each_band_search_period_by_the_fine_steps():
     from clockgen.benches import model as bench
     search = 1e-9 + 0.2e-9 * np.arange(16)
-    estimate = bench.Estimate(search, {3: {40: 1.7e-9, 41: 1.701e-9}})
-    assert estimate.period(5, model.SEARCH_CODE) == search[5]
-    estimate.period(3, 41)
-    assert not estimate.requests
-    estimate.period(3, model.SEARCH_CODE)
-    estimate.period(5, 30)
-    assert estimate.requests == {(3, model.SEARCH_CODE), (5, 30)}
-    assert estimate.period(3, 42) > estimate.period(3, 41)
-    final = estimate.final()
-    assert final.measured[3] == {40: 1.7e-9, 41: 1.701e-9} and final.measured[5] == {model.SEARCH_CODE: search[5]}
+    delays = 0.5e-9 + 1e-12 * np.arange(256)
+    table = bench.stage_table(search, delays)
+    # At the band-search code each coarse code keeps its own period, and 10 codes up it is 10 ps longer.
+    assert table.measured[5][model.SEARCH_CODE] == pytest.approx(search[5], abs=1e-18)
+    assert table.measured[5][model.SEARCH_CODE + 10] - search[5] == pytest.approx(10e-12, rel=1e-9)
+    assert table.measured[0][0] == pytest.approx(search[0] - model.SEARCH_CODE * 1e-12, rel=1e-12)
+
+
+def test_stage_table_keeps_a_reversed_step_for_the_model_to_run_through():
+    from clockgen.benches import model as bench
+    delays = 0.5e-9 + 1e-12 * np.arange(256)
+    delays[100] -= 3e-12
+    table = bench.stage_table(1e-9 + 0.2e-9 * np.arange(16), delays)
+    assert table.measured[2][100] < table.measured[2][99]
+
+
+def test_stage_table_refuses_short_or_garbled_sweeps():
+    from clockgen.benches import model as bench
+    search, delays = 1e-9 + 0.2e-9 * np.arange(16), 0.5e-9 + 1e-12 * np.arange(256)
+    with pytest.raises(ValueError, match="expected"):
+        bench.stage_table(search[:15], delays)
+    with pytest.raises(ValueError, match="expected"):
+        bench.stage_table(search, delays[:255])
+    delays[7] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        bench.stage_table(search, delays)

@@ -369,7 +369,7 @@ def model_table(setting, preset, costs):
     """The model's DCO table for the relock comparison.
 
     It holds the open-ring periods of MODEL_WINDOW codes either side of the retained code,
-    measured as the model bench measures them, and fitted to the loop deck: the retained code gives N x FREF,
+    measured by the model bench's open-ring fine runs, and fitted to the loop deck: the retained code gives N x FREF,
     and the mean step over the code runs' codes equals the one they measured. The open ring runs about 1 %
     off the loop deck, and its short launch pulses read fine steps low (see the note on the open-ring step
     error), so only its shape around the code is kept.

@@ -13,9 +13,6 @@ from .common import Setting, background
 
 RATIOS = range(8, 13)
 JITTER_RATIO = 12
-# consecutive codes either side of each acquired code, so tracking and the gain step stay on measured codes
-WINDOW = 8
-ROUNDS = 6
 # The dco bench's pulse, 0.3 of the shortest period, was swallowed at slow on K = 0 from F = 151, where the
 # slowed edges of the interpolator leave a short pulse no room. These runs jump between codes, so they take
 # half as much again.
@@ -185,47 +182,21 @@ def search_sweep(setting, runs):
     return dco._periods(result[model.SEARCH_CODE])
 
 
-class Estimate(model.DcoTable):
-    """Measured codes, and for the others a straight line at 1.2 coarse steps over the fine range.
+def stage_table(search, delays):
+    """The model's DCO table: each coarse code's band-search period, moved by the fine stage's delay steps.
 
-    A coarse code with fine runs takes its periods from them alone, and one without takes its band-search
-    period from the coarse sweep. Every other code is estimated and each use of it recorded, so that the
-    bench can measure it and run the model again.
+    Only the fine stage and its drivers' load change with F, and they do so alike at every K, so the steps of
+    the fine stage's own sweep stand for every coarse code.
     """
-
-    def __init__(self, search, fine):
-        self.search, self.fine = search, fine
-        self.requests = set()
-        self.periods = np.empty((model.COARSE_CODES, model.FINE_CODES))
-        codes = np.arange(model.FINE_CODES)
-        for k in range(model.COARSE_CODES):
-            upper = min(k + 1, model.COARSE_CODES - 1)
-            slope = 1.2 * (search[upper] - search[upper - 1]) / (model.FINE_CODES - 1)
-            known = sorted(fine[k].items()) if k in fine else [(model.SEARCH_CODE, search[k])]
-            fs = np.array([f for f, _ in known])
-            ps = np.array([p for _, p in known])
-            line = np.interp(codes, fs, ps)
-            line = np.where(codes < fs[0], ps[0] + (codes - fs[0]) * slope, line)
-            self.periods[k] = np.where(codes > fs[-1], ps[-1] + (codes - fs[-1]) * slope, line)
-
-    def measured_at(self, coarse, fine):
-        if coarse in self.fine:
-            return fine in self.fine[coarse]
-        return fine == model.SEARCH_CODE
-
-    def period(self, coarse, fine):
-        if not self.measured_at(coarse, fine):
-            self.requests.add((coarse, fine))
-        return self.periods[coarse, fine]
-
-    def covers(self, coarse, fine):
-        return True
-
-    def final(self):
-        """The table of measured codes alone."""
-        rows = {k: dict(self.fine[k]) if k in self.fine else {model.SEARCH_CODE: float(self.search[k])}
-                for k in range(model.COARSE_CODES)}
-        return model.DcoTable(rows, allow_reversed=True)
+    search, delays = np.asarray(search, dtype=float), np.asarray(delays, dtype=float)
+    if search.shape != (model.COARSE_CODES,) or delays.shape != (model.FINE_CODES,):
+        raise ValueError(f"{search.size} band-search periods and {delays.size} fine delays, "
+                         f"{model.COARSE_CODES} and {model.FINE_CODES} expected")
+    if not (np.all(np.isfinite(search)) and np.all(np.isfinite(delays))):
+        raise ValueError("a band-search period or a fine delay is not finite")
+    shift = delays - delays[model.SEARCH_CODE]
+    return model.DcoTable({k: dict(enumerate(search[k] + shift)) for k in range(model.COARSE_CODES)},
+                          allow_reversed=True)
 
 
 def run_model(table, tap, dither, ratio, jitter):
@@ -253,48 +224,19 @@ def main():
     if taps != model.TAPS:
         raise spice.SimulationError(f"the tdc cell has {taps} taps and the logic {model.TAPS}")
 
-    # Measure what the model asks for, then run it again, until it asks for nothing new. The first round
-    # measures the codes the model used on the estimated table alone, because its acquired codes are still
-    # rough, and later rounds add the window around each acquired code.
-    runner = FineRuns(setting, runs)
-    fine = {}
-    for round_index in range(ROUNDS):
-        table = Estimate(search, fine)
-        outcome = {ratio: run_model(table, tap, dither, ratio, ratio == JITTER_RATIO) for ratio in RATIOS}
-        wanted = set(table.requests)
-        for result, *_ in outcome.values():
-            if result.coarse >= 0 and round_index:
-                centre = int(round(result.fine))
-                wanted |= {(result.coarse, f) for f in range(centre - WINDOW, centre + WINDOW + 1)
-                           if 0 <= f < model.FINE_CODES}
-        # Later rounds meet only codes at the edge of a window, so each brings its neighbours along.
-        if round_index >= 2:
-            wanted |= {(k, f + step) for k, f in table.requests for step in (-1, 1) if 0 <= f + step < model.FINE_CODES}
-        wanted = {(k, f) for k, f in wanted if f not in fine.get(k, {})}
-        log(f"round {round_index}: {len(wanted)} codes to measure at K {sorted({k for k, _ in wanted})}")
-        if not wanted:
-            break
-        by_coarse = {}
-        for k, f in wanted:
-            by_coarse.setdefault(k, set()).add(f)
-        with ThreadPoolExecutor(PARALLEL) as pool:
-            jobs = {k: pool.submit(runner.measure, k, codes, f"model_k{k}_r{round_index}")
-                    for k, codes in sorted(by_coarse.items())}
-            for k, job in jobs.items():
-                fine.setdefault(k, {}).update(job.result())
-    else:
-        raise spice.SimulationError(f"the model still asks for unmeasured codes after {ROUNDS} rounds")
+    # Coarse codes from the band-search sweep, fine steps from the fine stage's own sweep
+    delays, seconds = dco.fine_stage_sweep(setting)
+    runs.add("dco_fine_stage", seconds)
+    table = stage_table(search, delays)
+    outcome = {ratio: run_model(table, tap, dither, ratio, ratio == JITTER_RATIO) for ratio in RATIOS}
 
-    # The figures come from measured codes alone. A reversed step is the dco bench's row to judge, so the
-    # model runs through it and counts it here.
-    final = table.final()
-    reversed_steps = [(k, f) for k, row in final.measured.items() for (f, p), (g, q) in zip(row.items(), list(row.items())[1:])
-                      if q <= p]
-    for k, f in reversed_steps:
-        log(f"reversed step at K {k} after F {f}")
+    # A reversed step is the dco bench's row to judge, so the model runs through it and counts it here.
+    reversed_steps = [int(f) for f in np.nonzero(np.diff(delays) <= 0)[0]]
+    for f in reversed_steps:
+        log(f"reversed fine step after F {f}")
     with open(setting.folder / "model_table.txt", "w") as record:
         record.write(f"# {setting.corner}, tap {tap * 1e12:.3f} ps, dither {dither * 1e12:.3f} ps, periods in ps\n")
-        for k, row in sorted(final.measured.items()):
+        for k, row in sorted(table.measured.items()):
             record.write(f"K{k} " + " ".join(f"{f}:{p * 1e12:.3f}" for f, p in sorted(row.items())) + "\n")
 
     failed = []

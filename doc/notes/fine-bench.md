@@ -29,7 +29,7 @@ sum from one code to the next.
 | Falling to next rising launch | 0.9 ns | the line change below must fit between the corners |
 | Line change after the rising launch | 0.18 ns | at slow the previous fine_out edge is past 90 % (0.07 ns), at fast va starts to rise at 0.37 ns |
 | Lead codes at F = 0 | 3 | the first edges after the operating point run slow |
-| Step limit | 15 ps | exactly 100 steps a code, see below |
+| Step limit | 20 ps | exactly 75 steps a code, see below |
 
 The window times are from hand runs at slow and fast with a 10 ps step (build/fine_work/v_slow and v_fast,
 F = 128 and 255), made before the core's devices were folded (see Cost). The windows were not measured again
@@ -44,7 +44,8 @@ linear interpolation of .meas, the steps at typical swung between 0.70 and 1.19 
 (the first sign-off run at typical, since overwritten, and build/fine_work/saw for F = 28 to 45, both with
 the unfolded core). We took three measures against this:
 
-- The step limit is 15 ps, so a code's period of 1.5 ns is exactly 100 steps and every code sees the same grid.
+- The step limit is 20 ps, so a code's period of 1.5 ns is exactly 75 steps and every code sees the same grid.
+  It was 15 ps (100 steps) for the runs below, see the end of this section.
 - The deck prints fine_out at every time point, and the post script finds each crossing on a cubic spline
   through the eight points about it. The deck's .meas lines give the same delays by linear interpolation and
   are printed for comparison only.
@@ -77,6 +78,10 @@ The first step of each reference piece reads 0.02 to 0.04 ps below its neighbour
 may be the reference's own lead. The residue of the grid is still visible as a wave of about 35 codes and
 0.05 to 0.1 ps in the varactor segment at typical (for example 0.86 ps at F = 36 and 0.96 ps at F = 49),
 so single steps are good to about 0.07 ps, and step_min_ps to that.
+
+The step limit was then raised to 20 ps to save CPU. On the extracted stage at typical, a whole run at 20 ps
+(build/me/step20) read every step within 0.028 ps of the whole run at 15 ps (0.014 ps rms) from the first
+sign-off run of the drawing (build/me/fine_signoff), for 646 s of CPU against 848 s.
 
 ## Results
 

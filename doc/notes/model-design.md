@@ -77,14 +77,18 @@ model, so the figure is not the specification's jitter, which must add the DCO's
 
 ## Model bench
 
-The model bench (command bench `model`, every leaf in cell) measures at its corner only what the model
-uses, with the dco bench's open-ring functions: the periods of all 16 coarse codes at F = 21 in one
-pipelined run, and fine codes of each coarse code that the model lands on. A short deck on the tdc cell
-gives the tap delay (over 63 taps) and the dither step. The model first runs on an estimated table, which
-records every code it used that was not measured. The bench measures those codes, and from the second
-round a window of 17 consecutive codes around each acquired code, and runs the model again until it asks
-for nothing new (at most six rounds). The figures then rest on measured codes alone, and the periods are
-written to model_table.txt in the run folder. Each ngspice run prints its CPU seconds and accepted points.
+The model bench (command bench `model`, every leaf in cell) measures its table at its corner: the periods
+of all 16 coarse codes at F = 21 in one pipelined open-ring run, and the delay of every fine code through
+the fine stage and the core's drivers from the fine stage's own deck (the dco bench's fine sweep). Every
+coarse code's row is its band-search period moved by the fine stage's delay steps, because nothing that
+changes with F depends on K. A short deck on the tdc cell gives the tap delay (over 63 taps) and the
+dither step. The periods are written to model_table.txt in the run folder, and each ngspice run prints its
+CPU seconds and accepted points.
+
+The bench first measured only the codes the model used, with open-ring fine runs in up to six rounds. With
+the rebuilt fine stage those runs read the varactor steps about 20 % low at their 0.45 pulse (note "DCO
+bench fine sweep") and cost about 1,700 s of CPU at typical on the extracted stage, so the fine stage's
+sweep took their place. The results below are of the first form.
 
 Results, schematic, one run of the bench at each corner (`signoff sim signoff/clockgen.toml model
 --corner ...`, TAPS = 180):
