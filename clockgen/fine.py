@@ -290,7 +290,7 @@ def report(log, codes=range(CODES)):
     seconds = ANALYSIS.search(text)
     if not seconds:
         raise BenchError(f"{log}: no analysis time, so the run did not finish")
-    lines.append(f"cpu_s = {float(seconds[1]):.1f}")
+    lines.append(f"analysis_s = {float(seconds[1]):.1f}")
     return lines, notes
 
 

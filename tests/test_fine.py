@@ -82,7 +82,7 @@ def test_known_steps(good_log):
     assert figures["step_mean_leg_ps"] == pytest.approx((126 * 1.2 + 0.25) / 127, abs=0.01)
     assert figures["step_max_ps"] == pytest.approx(1.5, abs=0.01)
     assert figures["step_ratio"] == pytest.approx(6.0, abs=0.3)
-    assert figures["cpu_s"] == pytest.approx(598.4)
+    assert figures["analysis_s"] == pytest.approx(598.4)
     assert notes == ["smallest step from F = 200 to 201"]
 
 

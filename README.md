@@ -49,71 +49,102 @@ prints.
 
 ## Results
 
-Every figure below comes from the schematic netlists (hand-written transistor-level SPICE with junction
-areas and estimated wire loads, no layout yet) or from the model on tables measured on them. The
-specification's limits are in signoff/clockgen.limits.toml, and the open rows in signoff/pending.
+Every transistor figure below comes from the hand-written schematic netlists (transistor-level SPICE with
+junction areas and estimated wire loads) with one exception: the fine stage, the project's one drawn
+block, is simulated from the netlist that `signoff` extracts from its layout. The model's figures come
+from tables measured on the same netlists. The specification's limits are in signoff/clockgen.limits.toml
+and signoff/dco_fine.limits.toml, and the open rows in signoff/pending.
 
 | Figure | typ | slow | fast | Specification limit or budget | From |
 |---|---|---|---|---|---|
-| Lock error at CLK_OUT, 8 cycles after the wake, N = 12 | 13.8 ps | 9.8 ps | 40.1 ps | 100 ps or less | lock run, transistors (CI) |
-| Reference spur at CLK_OUT | -62.8 dBc | -61.6 dBc | -53.0 dBc | -35 dBc or less | lock run, transistors (CI) |
-| Count errors of the divider against CKV, lock and relock runs | 0 and 0 | 0 and 0 | 0 and 0 | none | lock and relock runs, transistors (CI) |
-| Analog supply power at 600 MHz (analog_power_mw) | 1.76 mW | 1.50 mW | 2.11 mW | 22 mW with the logic | lock run, transistors (CI) |
+| Lock error at CLK_OUT, 8 cycles after the wake, N = 12 | 10.84 ps | 10.23 ps | 8.74 ps | 100 ps or less | lock run, transistors, extracted fine stage (CI) |
+| Reference spur at CLK_OUT | -52.2 dBc | -56.1 dBc | -52.6 dBc | -35 dBc or less | lock run, transistors, extracted fine stage (CI) |
+| Count errors of the divider against CKV, lock and relock runs | 0 and 0 | 0 and 0 | 0 and 0 | none | lock and relock runs, transistors, extracted fine stage (CI) |
+| Analog supply power at 600 MHz (analog_power_mw) | 1.81 mW | 1.53 mW | 2.17 mW | 22 mW with the logic | lock run, transistors, extracted fine stage (CI) |
 | Logic supply power, synthesis estimate (logic_estimate_mw) | 4.89 mW | 4.38 mW | 5.54 mW | 1 mW budget | lock run, Yosys and Liberty energies (CI) |
-| Relock from standby, 1 ns step at k0 + 2 (relock_cycles) | 19 cycles | 18 cycles | 20 cycles | 32 cycles or less | relock run, transistors (CI) |
-| Settling after the step (10 % band), transistors and model | 9.01 and 9.73 cycles (7.4 %) | 8.71 and 8.69 cycles (0.2 %) | 10.68 and 10.66 cycles (0.1 %) | agree within 20 % | relock run, transistors, and model (CI) |
-| Overshoot in the 16-cycle window, transistors and model | 4.10 and 1.44 % (185.7 %, missed) | 4.80 and 7.40 % (35.2 %, missed) | 0.00 and 0.00 % (0 %) | agree within 20 % | relock run, transistors, and model (CI) |
-| Model's start period against the retained code's (model_offset_ps) | -0.067 ps | +0.528 ps | -1.302 ps | | relock run, transistors, and model (CI) |
-| Retained codes K and F for N = 12 | 2 and 212.01 | 0 and 119.57 | 5 and 207.95 | | code runs, transistors (CI) |
-| Mean fine step around F | 1.51 ps | 1.21 ps | 0.88 ps | 1.3 ps or less at slow | code runs, transistors (CI) |
-| Cold start to lock, N = 8 to 12 | 3.8 to 6.5 us | 3.8 to 6.6 us | 5.3 to 7.1 us | 20 us or less | model bench, model (CI) |
-| Closed-loop bandwidth, N = 8 to 12 | 1.683 to 1.959 MHz | 1.520 to 2.328 MHz (missed at N = 10) | 1.037 to 2.177 MHz (missed at N = 8 and 9) | 1.6 to 2.4 MHz | model bench, model (CI) |
-| Peaking, N = 8 to 12 | 0.63 to 0.69 dB | 0.58 to 0.73 dB | 0.60 to 0.95 dB | 1 dB or less | model bench, model (CI) |
-| Integrated jitter, quantization only (no DCO device noise) | 6.48 ps | 10.49 ps | 4.00 ps | 15 ps with the DCO noise | model bench, model (CI) |
-| DCO highest frequency, K = 0, F = 0 | 955.7 MHz | 666.9 MHz | 1334.4 MHz | 600 MHz or more | dco bench, closed ring (CI) |
-| DCO lowest frequency, K = 15, F = 255 | 228.0 MHz | 162.7 MHz | 312.6 MHz | 400 MHz or less | dco bench, closed ring (CI) |
-| Worst overlap of a coarse step by the fine range | 45.8 % | 39.9 % | 50.6 % | 10 % or more | dco bench, open ring (CI) |
-| Smallest period step (fine and coarse) | -2.37 ps | -7.66 ps | -1.51 ps | 0 ps or more (missed) | dco bench, open ring (CI) |
+| Relock from standby, 1 ns step at k0 + 2 (relock_cycles) | 20 cycles | 19 cycles | 19 cycles | 32 cycles or less | relock run, transistors, extracted fine stage (CI) |
+| Settling after the step (10 % band), transistors and model | 10.23 and 9.83 cycles (4.1 %) | 10.58 and 8.99 cycles (17.7 %) | 8.77 and 10.36 cycles (15.3 %) | agree within 20 % | relock run, transistors, extracted fine stage, and model (CI) |
+| Overshoot in the 16-cycle window, transistors and model | 4.39 and 1.72 % (155.8 %, missed) | 0.59 and 6.41 % (90.8 %, missed) | 3.15 and 1.43 % (120.4 %, missed) | agree within 20 % | relock run, transistors, extracted fine stage, and model (CI) |
+| Model's start period against the retained code's (model_offset_ps) | +0.162 ps | +0.233 ps | -0.179 ps | | relock run, transistors, and model (CI) |
+| Retained codes K and F for N = 12 | 2 and 175.45 | 0 and 58.36 | 5 and 182.60 | | code runs, transistors, extracted fine stage (CI) |
+| Mean fine step around F | 1.12 ps | 1.27 ps | 0.70 ps | 1.3 ps or less at slow | code runs, transistors, extracted fine stage (CI) |
+| Cold start to lock, N = 8 to 12 | 4.3 to 5.3 us | 3.4 to 5.0 us | 4.6 to 5.6 us | 20 us or less | model bench, model on the extracted fine stage (CI) |
+| Closed-loop bandwidth, N = 8 to 12 | 1.951 to 2.065 MHz | 1.993 to 2.069 MHz | 1.879 to 2.059 MHz | 1.6 to 2.4 MHz | model bench, model on the extracted fine stage (CI) |
+| Peaking, N = 8 to 12 | 0.61 to 0.63 dB | 0.61 to 0.63 dB | 0.61 to 0.65 dB | 1 dB or less | model bench, model on the extracted fine stage (CI) |
+| Integrated jitter, quantization only (no DCO device noise) | 6.63 ps | 6.67 ps | 3.92 ps | 15 ps with the DCO noise | model bench, model on the extracted fine stage (CI) |
+| DCO highest frequency, K = 0, F = 0 | 918.8 MHz | 629.6 MHz | 1299.1 MHz | 600 MHz or more | dco bench, closed ring, extracted fine stage (CI) |
+| DCO lowest frequency, K = 15, F = 255 | 230.8 MHz | 163.4 MHz | 317.7 MHz | 400 MHz or less | dco bench, closed ring, extracted fine stage (CI) |
+| Worst overlap of a coarse step by the fine range | 16.9 % | 15.1 % | 16.0 % | 10 % or more | dco bench, open ring and fine stage, extracted fine stage (CI) |
+| Smallest period step (fine and coarse) | 0.778 ps | 0.824 ps | 0.581 ps | 0 ps or more | dco bench, open ring and fine stage, extracted fine stage (CI) |
+| Smallest period step over six mismatch samples at typ | 0.646 to 0.770 ps | | | 0 ps or more | dco bench, extracted fine stage (CI) |
+| Mean fine step, varactor and leg segments | 0.842 and 1.071 ps | 0.986 and 1.526 ps | 0.615 and 0.814 ps | within 10 % of each other (missed) | dco bench, fine stage, extracted (CI) |
 | TDC span of 180 taps | 5.69 ns | 8.02 ns | 4.13 ns | 2.5 ns or more | tdc bench (CI) |
 | TDC tap | 31.8 ps | 44.8 ps | 23.1 ps | 21.5 ps or more at fast | tdc bench (CI) |
 | CKV fall to CKR rise at 400 MHz, 0.5 pF | 296 ps | 411 ps | 220 ps | | `make decks` (benches/retime.sp) |
 | CKV to CLK_OUT, rise and fall into 200 fF | 186 ps, 62 and 54 ps | 259 ps, 87 and 77 ps | 138 ps, 45 and 41 ps | | `make decks` (benches/outbuf.sp) |
 | Logic bench: failed cases, unknown outputs after reset | 3 of 31, 0 | | | none, none | logic bench, Icarus (CI) |
 
-The runs: (CI) one whole `bash .ci/run` on a fresh clone of the commit that brought the relock run into
-CI (`signoff run signoff/clockgen.toml`, whose benches `signoff sim signoff/clockgen.toml BENCH --corner X`
-runs one at a time). Hand runs of the loop bench (`python3 -m clockgen.hand --corner X
-clockgen.benches.loop`) on the same tree gave the same transistor figures.
+The runs: (CI) one whole `bash .ci/run` on a fresh clone of the commit that put the benches on the extracted
+fine stage (`signoff run signoff/clockgen.toml` and `signoff run signoff/dco_fine.toml`, whose benches
+`signoff sim CONFIG BENCH --corner X` runs one at a time). The drawn fine stage signed off (SIGNOFF PASS). The loop's sign-off failed on one
+item only: the bandwidth row was met at every corner while it still stood on the pending list, which
+sign-off refuses, so the row was taken off the list. Every other failure is on the list.
 
-Lock holds at every corner, so lock_typical and lock_corners stay met, and so do relock, spur, tdc_span,
-dco_fmin, dco_fmax, dco_overlap, cold_start, peaking, logic_reset and agree_settle. The overshoots of the
-relock step do not agree at typ and slow. They differ by 10 to 30 ps, about one TDC tap of the 1 ns step,
-which is a large part of overshoots of a few per cent (note "Model and transistors on the relock step").
-The bandwidth misses where F lands on uneven fine steps, because KDCO is measured over 32 codes while the
-loop's gain is the local step of the present fine stage (note "Bandwidth missed where the fine steps are
-uneven"). The logic bench's three misses, all with the acquired code across F = 128, have the same cause.
-The dco bench's open-ring fine run reads single steps with up to 2.5 ps of scatter at its step limit (note
-"DCO open-ring steps depend on the launch schedule"), so the monotonicity rows wait for the rebuilt fine
-stage and a settled measurement. Each of these rows stands on the pending list with its attempts.
+Every loop row that was met before still holds on the extracted fine stage: lock_typical, lock_corners,
+relock, spur, tdc_span, dco_fmin, dco_fmax, dco_overlap, cold_start, peaking, logic_reset and agree_settle.
+The rebuilt fine stage also brings dco_monotonic, dco_monotonic_mismatch and bandwidth in. Its steps are
+even enough that the model's loop gain stays within 5 % of the normalization's estimate at every N and
+corner. The overshoots of the relock step still do not agree between transistors and model. They differ by
+about one TDC tap of the 1 ns step, a large part of overshoots of a few per cent (note "Model and transistors
+on the relock step"). The logic bench's three misses come from the DCO tables of the first fine stage, which
+the logic bench still reads. Each open row stands on the pending list with its reason.
+
+### Drawn fine stage
+
+The fine stage (dco_fine) is the project's one drawn block. layout/dco_fine.py places the kit's SG13_dev
+PCells and draws every wire with klayout.db (`make layout` writes build/gds/dco_fine.gds, which is never
+committed). The block is 150.6 um by 12.8 um, and signoff gives its area as 1920.9 um2 (figure
+dco_fine.area_um2). Its varactor strip fills from dcv0 at the left end, the 128 legs sit in two mirrored
+rows with symmetric A and B wiring, and the 78 dummies lie in a strip of their own (note "Drawn fine
+stage (dco_fine)").
+
+![Left end of the drawn fine stage](doc/plots/dco_fine_layout.png)
+
+`signoff run signoff/dco_fine.toml`, which `make signoff` runs beside the loop's sign-off, judges the drawing
+alone:
+
+| Check or figure | typ | slow | fast | Limit | From |
+|---|---|---|---|---|---|
+| DRC (the kit's KLayout deck), LVS (1486 devices, 261 ports) | pass | | | pass | signoff, layout (CI) |
+| Wiring capacitance of all nets (dco_fine.wiring_fF) | 544 fF | | | | signoff pex, extracted (CI) |
+| Smallest step of the fine stage alone over 256 codes (fine_monotonic) | 0.778 ps | 0.824 ps | 0.581 ps | 0 ps or more | fine bench, extracted (CI) |
+| Mean step, varactor and leg segments | 0.842 and 1.071 ps | 0.986 and 1.526 ps | 0.615 and 0.814 ps | within 10 % of each other (missed) | fine bench, extracted (CI) |
+| Layout fault layout_leg_b_on_a (Xleg37's B input on va) | caught by LVS | | | caught | signoff faults (CI) |
+
+The leg segment is steeper than the varactor segment on the drawing, because the extraction adds fixed
+load to va and more wiring to vb than to va (note "Fine segments uneven on the extracted stage"). Every step
+is positive at every corner and over the six mismatch samples, and the mean step at slow stays under
+1.3 ps. The extracted stage first put dco_fmax at 520 MHz at slow, and folding the core's mux and driver
+devices brought it back to 630 MHz (note "DCO highest frequency on the extracted fine stage").
 
 | Cost of a run, CPU seconds (accepted points) | typ | slow | fast |
 |---|---|---|---|
-| Loop bench, ring runs for the first estimate | 81 | 61 | 100 |
-| Loop bench, code runs on the loop deck | 258 (1 run) | 247 (1 run) | 667 (2 runs) |
-| Loop bench, lock run, wake and 9 cycles | 720 (7,389) | 658 (7,314) | 754 (7,448) |
-| Loop bench, relock run, wake and 16 cycles past the step or the lock flag | 1,271 (13,895) | 1,130 (13,187) | 1,591 (14,674) |
-| Loop bench, open-ring runs for the model's table | 140 | 127 | 180 |
-| Loop bench, all runs | 2,470 | 2,223 | 3,292 |
-| Model bench, all runs | 1,291 | 1,183 | 1,312 |
-| dco bench, all runs | 610 | 694 | 519 |
-| dco bench, a mismatch sample (steps only) | 504 to 619 | | |
+| Loop bench, ring runs for the first estimate | 131 | 99 | 163 |
+| Loop bench, code run on the loop deck | 324 (1 run) | 297 (1 run) | 376 (1 run) |
+| Loop bench, lock run, wake and 9 cycles | 765 (7,385) | 735 (7,302) | 884 (7,466) |
+| Loop bench, relock run, wake and 16 cycles past the step or the lock flag | 1,515 (14,536) | 1,348 (13,746) | 1,656 (14,026) |
+| Loop bench, open-ring runs for the model's table | 246 | 231 | 266 |
+| Loop bench, all runs | 2,980 | 2,710 | 3,345 |
+| Model bench, all runs | 781 | 773 | 787 |
+| dco bench, all runs | 972 | 1,000 | 959 |
+| dco bench, a mismatch sample | 921 to 933 | | |
 
-These are CPU seconds with up to ten other simulations beside each run. The loop bench runs its lock run
-and its relock run side by side after the code runs, and measures the model's table beside the relock run,
-so a loop corner takes about the ring runs, the code runs and the relock run. The whole CI run took
-52 min 10 s here. Sign-off began with the dco bench's runs and the tdc bench, started the loop bench's corners
-about ten minutes in, and the loop corners ended last (notes "Relock run beside the lock run" and "TDC
-sample bank cost").
+Sign-off orders its runs by the specification's rows, so the DCO's nine runs come first. `make signoff`
+therefore starts every run at once (`-j 20`), and the dco and model benches and the fine stage's own
+sign-off run at nice 10, so the loop bench's relock runs, which set the wall time, take the cores they
+need. The whole CI run took 48 min 18 s here. The fine stage's 1,486 transistors make every deck that holds
+it costlier than with the first stage, and the fine steps come from one sweep of the fine stage alone at a
+20 ps step limit (notes "Fine stage bench (fine)" and "DCO bench fine sweep").
 
 ![Lock at typical](doc/plots/lock_typ.png)
 
@@ -122,9 +153,10 @@ sample bank cost").
 ![DCO tuning at typical](doc/plots/dco_tuning_typ.png)
 
 The plots are written by `python3 -m clockgen.plots lock|relock|dco RUN_FOLDER doc/plots` from the run
-folders of the CI run at typical: the lock plot from the lock run, with the phase error at CLK_OUT
+folders of the CI runs at typical: the lock plot from the lock run, with the phase error at CLK_OUT
 against FREF at each reference edge and its mean removed, the relock plot from the relock run, with CKV's
-delay after the reference step and the rise of the lock flag, and the tuning plot from the dco bench.
+delay after the reference step and the rise of the lock flag, and the tuning plot from the dco bench, with
+the coarse codes from the open ring and the fine codes from the fine stage's sweep.
 
 ## How the loop works
 
@@ -179,9 +211,10 @@ bench log. The logic runs inside ngspice through d_cosim with Icarus.
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file: dco_core, dco_fine, tdc, divider, retime, outbuf; dco.sp and clockgen.sp wire them |
-| benches/ | Block decks (tdc is a sign-off bench, divider, retime and outbuf are run by `make decks`) |
+| benches/ | Block decks (tdc and fine are sign-off benches, fine generated by `python3 -m clockgen.fine --deck`; divider, retime and outbuf are run by `make decks`) |
+| layout/ | The fine stage's layout script and its picture script |
 | rtl/ | The loop logic in SystemVerilog |
-| clockgen/ | Measurements, deck runner and the command benches (dco, loop) |
+| clockgen/ | Measurements, deck runner, the command benches (dco, model, loop) and the fine stage's bench |
 | tests/ | pytest unit tests, with our own inputs in tests/cases/ |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| signoff/ | Sign-off configurations of the loop and of the drawn fine stage, the locked limits, the faults and the pending list |
 | doc/ | Design review table and design notes |

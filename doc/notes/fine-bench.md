@@ -96,7 +96,7 @@ dco_fine.sp. All figures are schematic level.
 | step_mean_leg_ps (F = 128 to 255) | 1.0627 | 1.4751 | 0.7988 |
 | step_max_ps | 1.2563 | 1.8683 | 0.9309 |
 | step_ratio | 1.595 | 1.937 | 1.640 |
-| cpu_s (ngspice's analysis time) | 700.8 | 674.5 | 742.7 |
+| analysis_s (ngspice's elapsed analysis time, about its CPU time on a machine with cores to spare) | 700.8 | 674.5 | 742.7 |
 | Accepted points, Newton iterations | 25,948, 95,242 | 25,948, 91,374 | 25,948, 96,530 |
 
 Every step is positive at every corner, so fine_monotonic is met on the schematic with at least 0.57 ps to

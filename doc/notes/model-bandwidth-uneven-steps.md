@@ -67,3 +67,8 @@ step from F = 224 lands near F = 41, but the model's unit test on a table with 2
 F = 23.2 to F = 235.8, into the other margin, and the rebuilt fine stage aims at 15 to 30 %. We therefore
 kept the margin of 16. This is the third recorded attempt. The row stays on the pending list with its
 cause, the uneven steps of the present fine stage, until the fine stage is rebuilt.
+
+With the rebuilt and drawn fine stage, and the model's table taken from the fine stage's own sweep, the
+bandwidth is 1.879 to 2.069 MHz over N = 8 to 12 at every corner, and the model's loop gain stays within 5 %
+of the normalization's estimate (CI run of the commit that put the benches on the extracted fine stage,
+model bench). The row is met and off the pending list.
