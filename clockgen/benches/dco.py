@@ -321,10 +321,6 @@ def _periods(rows):
     return np.array([row["rise"] + row["fall"] for row in rows])
 
 
-def _table(rows_by_f, k_codes):
-    return {(k, f): rows[k] for f, rows in rows_by_f.items() for k in k_codes}
-
-
 def coarse_sweep(setting, f):
     """Open-ring periods in seconds for K = 0 to 15 at fine code f."""
     ends = [(0, f), (COARSE_CODES - 1, f)]
