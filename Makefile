@@ -22,8 +22,18 @@ $(STAMP):
 -include rtl/rtl.mk
 
 # closed loop at one corner: the lock run and the relock run side by side, every figure printed
-loop: setup rtl
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+# signoff sim shows nothing of the bench until it ends, so the bench's log is followed while it runs. It exits 1
+# for a missed row as for a failed bench, so the target takes the bench's own exit status from its run folder.
+LOOP_OUT := build/loop/$(CORNER)
+LOOP_RUN := $(LOOP_OUT)/spec/loop/$(CORNER)
+loop: setup rtl layout
+	rm -rf $(LOOP_OUT) $(LOOP_OUT).txt
+	@mkdir -p $(dir $(LOOP_OUT))
+	@signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_OUT) > $(LOOP_OUT).txt 2>&1 & sim=$$!; \
+	tail -F -n +1 -s 2 --pid=$$sim $(LOOP_RUN)/command.log 2>/dev/null; \
+	wait $$sim; echo "signoff sim exited with $$?; its verdicts:"; cat $(LOOP_OUT).txt; \
+	status=$$(cat $(LOOP_RUN)/bench_status 2>/dev/null); \
+	if [ "$$status" != 0 ]; then echo "loop bench: exit status '$$status' in $(LOOP_RUN)/bench_status" >&2; exit 1; fi
 
 dco: setup
 	signoff sim $(CONFIG) dco --corner $(CORNER) --samples 0

@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -132,6 +133,7 @@ def run(deck_text, folder, name):
     deck.write_text(deck_text)
     if "SPICE_USERINIT_DIR" not in os.environ:
         spiceinit(folder)
+    print(f"{name}: started", file=sys.stderr, flush=True)
     try:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, preexec_fn=_limit_memory,
@@ -144,6 +146,7 @@ def run(deck_text, folder, name):
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
+    print(f"{name}: ended, {seconds:.0f} s CPU", file=sys.stderr, flush=True)
     text = output.decode(errors="replace")
     log.write_text(text)
     check_log(text, name)

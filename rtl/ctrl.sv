@@ -418,15 +418,13 @@ module ctrl #(
 
     // Over one window the TDC reading changes by less than 256 taps, so the
     // sign of 256 dC - dD is the sign of the drift whatever TV is.
-    always_comb begin
-        count_change  = {phase_count[11], phase_count} - {count_start[11], count_start};
-        taps_change   = $signed({1'b0, taps}) - $signed({1'b0, taps_start});
-        drift_sign    = ($signed(count_change) <<< 8) - taps_change;
-        dco_fast      = drift_sign >= 0;
-        drift_error   = {phase_error[27], phase_error} - {error_start[27], error_start};
-        // 32 codes apart over 16 cycles: KDCO x 2^20 = drift difference x 2^-5
-        kdco_measured = (drift_low - drift_error) >>> 5;
-    end
+    assign count_change  = {phase_count[11], phase_count} - {count_start[11], count_start};
+    assign taps_change   = $signed({1'b0, taps}) - $signed({1'b0, taps_start});
+    assign drift_sign    = ($signed(count_change) <<< 8) - taps_change;
+    assign dco_fast      = drift_sign >= 0;
+    assign drift_error   = {phase_error[27], phase_error} - {error_start[27], error_start};
+    // 32 codes apart over 16 cycles: KDCO x 2^20 = drift difference x 2^-5
+    assign kdco_measured = (drift_low - drift_error) >>> 5;
 
     // sequencer steps
     task automatic begin_step(input logic [3:0] coarse, input logic [7:0] fine, input logic restart);

@@ -22,7 +22,9 @@ module period_estimator (
     logic              previous_ok;
     logic signed [8:0] count_previous;
     logic signed [8:0] tap_previous;
-    logic [3:0][7:0]   history;
+
+    // last four estimates, newest in history[0]
+    logic [7:0]        history [3:0];
 
     logic signed [9:0] count_change;
     logic signed [9:0] tap_change;
@@ -30,15 +32,13 @@ module period_estimator (
     logic              accepted;
     logic [9:0]        total;
 
-    always_comb begin
-        count_change = {count_step[8], count_step} - {count_previous[8], count_previous};
-        tap_change   = {tap_step[8], tap_step} - {tap_previous[8], tap_previous};
-        estimate     = count_change == 10'sd1 ? tap_change : -tap_change;
-        accepted     = collect && stepped && previous_ok
-                    && (count_change == 10'sd1 || count_change == -10'sd1)
-                    && estimate >= ESTIMATE_MIN && estimate <= ESTIMATE_MAX;
-        total = {2'b00, history[0]} + {2'b00, history[1]} + {2'b00, history[2]} + {2'b00, history[3]};
-    end
+    assign count_change = {count_step[8], count_step} - {count_previous[8], count_previous};
+    assign tap_change   = {tap_step[8], tap_step} - {tap_previous[8], tap_previous};
+    assign estimate     = count_change == 10'sd1 ? tap_change : -tap_change;
+    assign accepted     = collect && stepped && previous_ok
+                       && (count_change == 10'sd1 || count_change == -10'sd1)
+                       && estimate >= ESTIMATE_MIN && estimate <= ESTIMATE_MAX;
+    assign total        = {2'b00, history[0]} + {2'b00, history[1]} + {2'b00, history[2]} + {2'b00, history[3]};
 
     // sum of four estimates in taps, times 2^8 / 4
     assign period = {total, 6'd0};
@@ -48,8 +48,9 @@ module period_estimator (
             previous_ok    <= 1'b0;
             count_previous <= '0;
             tap_previous   <= '0;
-            history        <= '0;
             estimates      <= '0;
+            for (int i = 0; i < 4; i++)
+                history[i] <= '0;
         end else begin
             previous_ok <= collect & stepped;
             if (stepped) begin
@@ -57,10 +58,13 @@ module period_estimator (
                 tap_previous   <= tap_step;
             end
             if (clear) begin
-                history   <= '0;
                 estimates <= '0;
+                for (int i = 0; i < 4; i++)
+                    history[i] <= '0;
             end else if (accepted) begin
-                history <= {history[2:0], estimate[7:0]};
+                history[0] <= estimate[7:0];
+                for (int i = 1; i < 4; i++)
+                    history[i] <= history[i - 1];
                 if (estimates != 3'd4)
                     estimates <= estimates + 3'd1;
             end

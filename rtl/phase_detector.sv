@@ -38,6 +38,7 @@ module phase_detector (
     logic signed [8:0]  edges;
     logic signed [8:0]  span;
     logic signed [8:0]  edge_step;
+    logic signed [12:0] count_unclamped;
     logic signed [12:0] count_next;
     logic signed [8:0]  tap_offset;
     logic signed [25:0] fraction;
@@ -48,12 +49,12 @@ module phase_detector (
     assign measured = stepped & ~rezero;
 
     // CKV edges modulo 8N
-    always_comb begin
-        span       = $signed({2'b00, ratio, 3'b000});
-        wrap_edges = count[6:4] * ratio;
-        edges      = $signed({2'b00, wrap_edges}) + $signed({5'd0, ratio})
-                   - 9'sd1 - $signed({5'd0, count[3:0]});
+    assign span       = $signed({2'b00, ratio, 3'b000});
+    assign wrap_edges = count[6:4] * ratio;
+    assign edges      = $signed({2'b00, wrap_edges}) + $signed({5'd0, ratio})
+                      - 9'sd1 - $signed({5'd0, count[3:0]});
 
+    always_comb begin
         edge_step = edges - edges_prev;
         if (edge_step < 0)
             edge_step = edge_step + span;
@@ -64,37 +65,21 @@ module phase_detector (
     end
 
     // integer phase, held within 2047 UI
-    always_comb begin
-        count_next = {count_sum[11], count_sum} + {{4{count_step[8]}}, count_step};
-        if (count_next > COUNT_MAX)
-            count_next = COUNT_MAX;
-        else if (count_next < COUNT_MIN)
-            count_next = COUNT_MIN;
-    end
+    assign count_unclamped = {count_sum[11], count_sum} + {{4{count_step[8]}}, count_step};
+    assign count_next      = count_unclamped > COUNT_MAX ? COUNT_MAX
+                           : count_unclamped < COUNT_MIN ? COUNT_MIN
+                           : count_unclamped;
 
     // phase in UI with 16 fractional bits; tv_inv is 1/TV in 2^-20 UI per tap
-    always_comb begin
-        tap_offset = $signed({1'b0, taps}) - $signed({1'b0, taps_reference});
-        fraction   = tap_offset * $signed({1'b0, tv_inv});
-        error_sum  = ($signed(count_next) <<< 16) - (fraction >>> 4);
-        if (error_sum > ERROR_MAX)
-            error_now = ERROR_MAX[27:0];
-        else if (error_sum < ERROR_MIN)
-            error_now = ERROR_MIN[27:0];
-        else
-            error_now = error_sum[27:0];
+    assign tap_offset = $signed({1'b0, taps}) - $signed({1'b0, taps_reference});
+    assign fraction   = tap_offset * $signed({1'b0, tv_inv});
+    assign error_sum  = ($signed(count_next) <<< 16) - (fraction >>> 4);
+    assign error_now  = error_sum > ERROR_MAX ? ERROR_MAX[27:0]
+                      : error_sum < ERROR_MIN ? ERROR_MIN[27:0]
+                      : error_sum[27:0];
 
-        if (measured) begin
-            phase_error = error_now;
-            phase_count = count_next[11:0];
-        end else if (sample_valid) begin
-            phase_error = '0;
-            phase_count = '0;
-        end else begin
-            phase_error = error_held;
-            phase_count = count_sum;
-        end
-    end
+    assign phase_error = measured ? error_now : sample_valid ? 28'sd0 : error_held;
+    assign phase_count = measured ? count_next[11:0] : sample_valid ? 12'sd0 : count_sum;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -33,14 +33,9 @@ module pi_filter (
     logic               clamped_high;
     logic               clamped_low;
 
-    always_comb begin
-        if (phase_error > ERROR_LIMIT)
-            error_in = ERROR_LIMIT[21:0];
-        else if (phase_error < -ERROR_LIMIT)
-            error_in = -ERROR_LIMIT[21:0];
-        else
-            error_in = phase_error[21:0];
-    end
+    assign error_in = phase_error > ERROR_LIMIT  ? ERROR_LIMIT[21:0]
+                    : phase_error < -ERROR_LIMIT ? -ERROR_LIMIT[21:0]
+                    : phase_error[21:0];
 
     // integrator step and saturation
     always_comb begin
@@ -56,18 +51,11 @@ module pi_filter (
     end
 
     // proportional path and clamp of F
-    always_comb begin
-        proportional = $signed({1'b0, gain_p}) * error_in;
-        code_sum     = 30'(integral_next >>> 12) + 30'(proportional >>> 10);
-        clamped_high = code_sum > CODE_MAX;
-        clamped_low  = code_sum < 0;
-        if (clamped_high)
-            fine_code = CODE_MAX[19:0];
-        else if (clamped_low)
-            fine_code = '0;
-        else
-            fine_code = code_sum[19:0];
-    end
+    assign proportional = $signed({1'b0, gain_p}) * error_in;
+    assign code_sum     = 30'(integral_next >>> 12) + 30'(proportional >>> 10);
+    assign clamped_high = code_sum > CODE_MAX;
+    assign clamped_low  = code_sum < 0;
+    assign fine_code    = clamped_high ? CODE_MAX[19:0] : clamped_low ? 20'd0 : code_sum[19:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

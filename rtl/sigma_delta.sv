@@ -15,11 +15,9 @@ module sigma_delta (
     logic [12:0] fraction_sum;
     logic [8:0]  code_sum;
 
-    always_comb begin
-        fraction_sum = {1'b0, accumulator} + {1'b0, fine_code[11:0]};
-        code_sum     = {1'b0, fine_code[19:12]} + {8'd0, update & fraction_sum[12]};
-        code         = code_sum[8] ? 8'd255 : code_sum[7:0];
-    end
+    assign fraction_sum = {1'b0, accumulator} + {1'b0, fine_code[11:0]};
+    assign code_sum     = {1'b0, fine_code[19:12]} + {8'd0, update & fraction_sum[12]};
+    assign code         = code_sum[8] ? 8'd255 : code_sum[7:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

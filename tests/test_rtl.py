@@ -24,6 +24,7 @@ def compile_design(top, extra, output):
     result = subprocess.run([tool("iverilog"), "-g2012", "-s", top, "-o", str(output), *map(str, SOURCES), *extra],
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, f"iverilog failed for {top}:\n{result.stdout}{result.stderr}"
+    return result.stdout + result.stderr
 
 
 def test_sources_present():
@@ -32,8 +33,8 @@ def test_sources_present():
             "reciprocal", "pi_filter", "sigma_delta", "code_encoder", "dither_prbs"} <= names
 
 
-def test_ctrl_compiles(tmp_path):
-    compile_design("ctrl", [], tmp_path / "ctrl.vvp")
+def test_ctrl_compiles_without_warnings(tmp_path):
+    assert compile_design("ctrl", [], tmp_path / "ctrl.vvp") == ""
 
 
 @pytest.mark.parametrize("bench", BENCHES)

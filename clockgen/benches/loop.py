@@ -4,6 +4,7 @@ run side by side."""
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -534,6 +535,10 @@ def bench(setting, costs):
     return 0
 
 
+# The bench's exit status, for `make loop`: signoff sim exits 1 for a missed row as for a failed bench.
+STATUS_FILE = "bench_status"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
@@ -541,11 +546,15 @@ def main(argv=None):
         return 2
     setting = Setting()
     costs = Costs()
+    status = 1
     try:
-        return bench(setting, costs)
+        status = bench(setting, costs)
     except (SimulationError, ValueError, KeyError, logic_power.LogicPowerError) as error:
         log(f"loop bench failed: {error}")
-        return 1
+    finally:
+        sys.stdout.flush()
+        Path(setting.folder, STATUS_FILE).write_text(f"{status}\n")
+    return status
 
 
 if __name__ == "__main__":

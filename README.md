@@ -27,7 +27,7 @@ logic image in `build/`):
 
 | Command | What it does |
 |---|---|
-| `make loop` | The closed loop at the typical corner on transistors, the lock run and the relock run side by side, printing their figures (`CORNER=slow` or `fast` for the others) |
+| `make loop` | The closed loop at the typical corner on transistors, the lock run and the relock run side by side, printing their figures (`CORNER=slow` or `fast` for the others). It shows the start and end of every ngspice run with its CPU seconds as the bench goes, then the rows' verdicts, and exits 0 once the bench has run to its end, missed rows included. A failed simulation or a bench that stops fails it |
 | `make test` | The unit tests of the measurements, the model and the logic |
 
 Other targets run one bench or deck at one corner (`CORNER=typ`, `slow` or `fast`): `make dco`, `make tdc`,
