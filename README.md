@@ -79,6 +79,7 @@ and signoff/dco_fine.limits.toml, and the open rows in signoff/pending.
 | Smallest period step over six mismatch samples at typ | 0.646 to 0.770 ps | | | 0 ps or more | dco bench, extracted fine stage (CI) |
 | Mean fine step, varactor and leg segments | 0.842 and 1.071 ps | 0.986 and 1.526 ps | 0.615 and 0.814 ps | within 10 % of each other (missed) | dco bench, fine stage, extracted (CI) |
 | TDC span of 180 taps | 5.69 ns | 8.02 ns | 4.13 ns | 2.5 ns or more | tdc bench (CI) |
+| TDC span over six mismatch samples at typ | 5.677 to 5.701 ns | | | 2.5 ns or more | tdc bench, mismatch samples (CI of the progress commit) |
 | TDC tap | 31.8 ps | 44.8 ps | 23.1 ps | 21.5 ps or more at fast | tdc bench (CI) |
 | CKV fall to CKR rise at 400 MHz, 0.5 pF | 296 ps | 411 ps | 220 ps | | `make decks` (benches/retime.sp) |
 | CKV to CLK_OUT, rise and fall into 200 fF | 186 ps, 62 and 54 ps | 259 ps, 87 and 77 ps | 138 ps, 45 and 41 ps | | `make decks` (benches/outbuf.sp) |
@@ -88,7 +89,10 @@ The runs: (CI) one whole `bash .ci/run` on a fresh clone of the commit that put 
 fine stage (`signoff run signoff/clockgen.toml` and `signoff run signoff/dco_fine.toml`, whose benches
 `signoff sim CONFIG BENCH --corner X` runs one at a time). The drawn fine stage signed off (SIGNOFF PASS). The loop's sign-off failed on one
 item only: the bandwidth row was met at every corner while it still stood on the pending list, which
-sign-off refuses, so the row was taken off the list. Every other failure is on the list.
+sign-off refuses, so the row was taken off the list. Every other failure is on the list. The CI run of the later
+commit that made `make loop` show its progress (a fresh clone with an empty home folder, 61 min 29 s and
+454 CPU-minutes, SIGNOFF OPEN and SIGNOFF PASS) gave the same figures, and the TDC span over six mismatch
+samples, labelled "CI of the progress commit".
 
 Every loop row that was met before still holds on the extracted fine stage: lock_typical, lock_corners,
 relock, spur, tdc_span, dco_fmin, dco_fmax, dco_overlap, cold_start, peaking, logic_reset and agree_settle.

@@ -31,3 +31,7 @@ of signals assigned in the same block.
 verdicts (agree_overshoot missed, power and standby_current without a value), and exited 0 after 3,584 s
 of CPU (lock error 10.84 ps, relock 20 cycles, settle error 4.1 %, spur -52.22 dBc, schematic with the
 extracted fine stage).
+
+The whole CI run of this change on a fresh clone passed in 61 min 29 s for 454 CPU-minutes of its own
+(SIGNOFF OPEN for the loop, SIGNOFF PASS for the fine stage), with other simulations at the lowest
+priority beside it for its last 45 minutes.
