@@ -22,10 +22,13 @@ LAUNCH_OHMS = 1000
 SUPPLY = "vdd_fine"
 BENCH_SUPPLY = "vdd_bench"
 
-# A code's period is exactly 75 steps, so the time points fall alike in every code. At 15 ps the steps read up
-# to 0.07 ps off a 2 ps run, at 20 ps within 0.03 ps of 15 ps for three quarters of the CPU, and at 25 ps up to
-# 0.15 ps off.
-MAX_STEP = 20e-12
+# A code's period is exactly 40 steps, so the time points fall alike in every code, and trtol = 100 keeps every
+# step at the limit. The 256 codes run 15 times in CI, and 37.5 ps costs 0.57 to 0.60 of the CPU of a 20 ps
+# grid. Against the 20 ps grid it reads single steps 0.035 to 0.070 ps rms and 0.085 to 0.144 ps worst apart,
+# step_min_ps within 0.062 ps and the segment means within 0.08 ps, on the extracted stage at the three
+# corners (note "Fine deck cost"); the smallest step stays at 0.52 ps or more.
+MAX_STEP = 37.5e-12
+OPTIONS = "trtol=100 vntol=1e-4 abstol=1e-10"
 
 # Every code gets a rising launch and, RISE_TO_FALL later, a falling one, and the next code's rising launch
 # follows FALL_TO_RISE after that. A code's lines move CHANGE after its rising launch, when at slow the
@@ -151,7 +154,7 @@ def deck(codes=range(CODES), max_step=MAX_STEP, title=None):
              "Cw_fine_out fine_out 0 3f",
              "",
              f".tran {max_step:g} {stop * 1e9:.6g}n 0 {max_step:g}",
-             ".option acct",
+             f".option acct {OPTIONS}",
              "",
              "* fine_out at every time point",
              "* The post script finds the crossings on a cubic spline through these points, because the linear",

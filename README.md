@@ -148,7 +148,7 @@ therefore starts every run at once (`-j 20`), and the dco and model benches and 
 sign-off run at nice 10, so the loop bench's relock runs, which set the wall time, take the cores they
 need. The whole CI run took 48 min 18 s here. The fine stage's 1,486 transistors make every deck that holds
 it costlier than with the first stage, and the fine steps come from one sweep of the fine stage alone at a
-20 ps step limit (notes "Fine stage bench (fine)" and "DCO bench fine sweep").
+37.5 ps step limit (notes "Fine stage bench (fine)", "DCO bench fine sweep" and "Fine deck cost").
 
 ![Lock at typical](doc/plots/lock_typ.png)
 

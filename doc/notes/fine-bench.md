@@ -29,7 +29,7 @@ sum from one code to the next.
 | Falling to next rising launch | 0.9 ns | the line change below must fit between the corners |
 | Line change after the rising launch | 0.18 ns | at slow the previous fine_out edge is past 90 % (0.07 ns), at fast va starts to rise at 0.37 ns |
 | Lead codes at F = 0 | 3 | the first edges after the operating point run slow |
-| Step limit | 20 ps | exactly 75 steps a code, see below |
+| Step limit | 37.5 ps, trtol = 100 | exactly 40 steps a code, see below and the note "Fine deck cost" |
 
 The window times are from hand runs at slow and fast with a 10 ps step (build/fine_work/v_slow and v_fast,
 F = 128 and 255), made before the core's devices were folded (see Cost). The windows were not measured again
@@ -81,7 +81,8 @@ so single steps are good to about 0.07 ps, and step_min_ps to that.
 
 The step limit was then raised to 20 ps to save CPU. On the extracted stage at typical, a whole run at 20 ps
 (build/me/step20) read every step within 0.028 ps of the whole run at 15 ps (0.014 ps rms) from the first
-sign-off run of the drawing (build/me/fine_signoff), for 646 s of CPU against 848 s.
+sign-off run of the drawing (build/me/fine_signoff), for 646 s of CPU against 848 s. It is now 37.5 ps with trtol = 100, vntol = 1e-4 and abstol = 1e-10, which
+reads single steps within 0.144 ps of the 20 ps deck for about 0.6 of its CPU (note "Fine deck cost").
 
 ## Results
 
