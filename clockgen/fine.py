@@ -23,12 +23,19 @@ SUPPLY = "vdd_fine"
 BENCH_SUPPLY = "vdd_bench"
 
 # A code's period is exactly 40 steps, so the time points fall alike in every code, and trtol = 100 keeps every
-# step at the limit. The 256 codes run 15 times in CI, and 37.5 ps costs 0.57 to 0.60 of the CPU of a 20 ps
-# grid. Against the 20 ps grid it reads single steps 0.035 to 0.070 ps rms and 0.085 to 0.144 ps worst apart,
-# step_min_ps within 0.062 ps and the segment means within 0.08 ps, on the extracted stage at the three
-# corners (note "Fine deck cost"); the smallest step stays at 0.52 ps or more.
+# step at the limit. The dco bench with its samples and the fine bench run it 12 times in CI, and 37.5 ps
+# costs 0.57 to 0.70 of the CPU of a 20 ps grid. Against the 20 ps grid it reads single steps 0.035 to
+# 0.070 ps rms and 0.085 to 0.144 ps worst apart, step_min_ps within 0.062 ps and the segment means within
+# 0.08 ps, on the extracted stage at the three corners (note "Fine deck cost"); the smallest step stays at
+# 0.52 ps or more.
 MAX_STEP = 37.5e-12
 OPTIONS = "trtol=100 vntol=1e-4 abstol=1e-10"
+# The model bench takes its loop gains from means over a few to a few tens of codes, and the 37.5 ps grid moves
+# such means by up to 9 % at fast (F = 100 to 128: 0.532 ps a code against 0.587 on the 20 ps grid), which took
+# the model's bandwidth at N = 10 from 1.88 to 1.70 MHz. Its sweep therefore keeps the 20 ps grid with the
+# default tolerances (note "Fine deck cost").
+GAIN_STEP = 20e-12
+GAIN_OPTIONS = ""
 
 # Every code gets a rising launch and, RISE_TO_FALL later, a falling one, and the next code's rising launch
 # follows FALL_TO_RISE after that. A code's lines move CHANGE after its rising launch, when at slow the
@@ -102,7 +109,7 @@ def _rows(names):
     return ["+ " + " ".join(names[i:i + 16]) for i in range(0, len(names), 16)]
 
 
-def deck(codes=range(CODES), max_step=MAX_STEP, title=None):
+def deck(codes=range(CODES), max_step=MAX_STEP, title=None, options=OPTIONS):
     codes = list(codes)
     stop = launch_time(len(codes) - 1) + RISE_TO_FALL + TAIL
     b = BENCH_SUPPLY
@@ -154,7 +161,7 @@ def deck(codes=range(CODES), max_step=MAX_STEP, title=None):
              "Cw_fine_out fine_out 0 3f",
              "",
              f".tran {max_step:g} {stop * 1e9:.6g}n 0 {max_step:g}",
-             f".option acct {OPTIONS}",
+             f".option acct {options}".rstrip(),
              "",
              "* fine_out at every time point",
              "* The post script finds the crossings on a cubic spline through these points, because the linear",

@@ -174,9 +174,9 @@ class Corner:
 
 
 def test_fine_stage_sweep_runs_the_fine_deck_on_the_corner_cells(monkeypatch):
-    decks = []
-    monkeypatch.setattr(dco.fine_stage, "deck", lambda: "title\n.include $ROOT/spice/dco_core.sp\n"
-                        ".include $ROOT/spice/dco_fine.sp\nbody\n")
+    decks, grids = [], []
+    monkeypatch.setattr(dco.fine_stage, "deck", lambda **grid: grids.append(grid) or
+                        "title\n.include $ROOT/spice/dco_core.sp\n.include $ROOT/spice/dco_fine.sp\nbody\n")
     monkeypatch.setattr(dco.spice, "run", lambda text, folder, name: (decks.append(text) or "log", 3.0))
     monkeypatch.setattr(dco.fine_stage, "samples", lambda log: (np.array([0.0, 1e-9]), None, None))
     monkeypatch.setattr(dco.fine_stage, "delays", lambda time, value, supply: {("rise", 0): 1.0, ("fall", 0): 2.0})
@@ -184,9 +184,13 @@ def test_fine_stage_sweep_runs_the_fine_deck_on_the_corner_cells(monkeypatch):
     periods, seconds = dco.fine_stage_sweep(Corner())
     assert decks == ["title\n.include header\n.include cells\nbody\n"]
     assert list(periods) == [3.0] and seconds == 3.0
+    # the fine bench's grid unless the caller asks for another
+    assert grids == [{"max_step": dco.fine_stage.MAX_STEP, "options": dco.fine_stage.OPTIONS}]
+    dco.fine_stage_sweep(Corner(), 2e-11, "")
+    assert grids[1] == {"max_step": 2e-11, "options": ""}
 
 
 def test_fine_stage_sweep_refuses_a_deck_with_other_includes(monkeypatch):
-    monkeypatch.setattr(dco.fine_stage, "deck", lambda: "title\n.include cells.sp\nbody\n")
+    monkeypatch.setattr(dco.fine_stage, "deck", lambda **grid: "title\n.include cells.sp\nbody\n")
     with pytest.raises(dco.spice.SimulationError, match="no longer includes"):
         dco.fine_stage_sweep(Corner())

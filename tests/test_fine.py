@@ -225,3 +225,14 @@ def test_launch_is_high_from_rising_to_falling_launch():
     assert launch(start + fine.RISE_TO_FALL / 2) > 0.999
     assert launch(start - fine.FALL_TO_RISE / 2) < 0.001
     assert launch(start + fine.LAUNCH_EDGE / 2) - launch(start - fine.LAUNCH_EDGE / 2) == pytest.approx(0.8, abs=0.02)
+
+
+def test_gain_grid_is_the_20_ps_deck_with_default_tolerances():
+    """The model bench's sweep: 75 steps of 20 ps a code and no loosened tolerances, where the fine bench's
+    deck has 40 steps of 37.5 ps with trtol = 100."""
+    gain = fine.deck(max_step=fine.GAIN_STEP, options=fine.GAIN_OPTIONS)
+    coarse = fine.deck()
+    assert "\n.tran 2e-11 389.1n 0 2e-11\n.option acct\n" in gain
+    assert "\n.tran 3.75e-11 389.1n 0 3.75e-11\n.option acct trtol=100 vntol=1e-4 abstol=1e-10\n" in coarse
+    period = fine.RISE_TO_FALL + fine.FALL_TO_RISE
+    assert round(period / fine.GAIN_STEP, 9) == 75 and round(period / fine.MAX_STEP, 9) == 40

@@ -300,13 +300,13 @@ def _fine_run(setting, name, k, table, shortest, max_step=MAX_STEP):
     return rows[LEADS:], cpu
 
 
-def fine_stage_sweep(setting):
+def fine_stage_sweep(setting, max_step=fine_stage.MAX_STEP, options=fine_stage.OPTIONS):
     """Rise plus fall delay in seconds of every fine code through the fine stage and the core's own drivers.
 
     Only the fine stage and the va and vb drivers' load change with F, so these delays step exactly as the
     ring period does. The deck is the fine stage's own bench (clockgen.fine), here on this corner's cells.
     """
-    title, body = fine_stage.deck().split("\n", 1)
+    title, body = fine_stage.deck(max_step=max_step, options=options).split("\n", 1)
     includes = ".include $ROOT/spice/dco_core.sp\n.include $ROOT/spice/dco_fine.sp\n"
     if includes not in body:
         raise spice.SimulationError("the fine stage deck no longer includes the cells where this bench expects")

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from .. import model, spice
+from .. import fine as fine_stage, model, spice
 from . import dco
 from .common import Setting, background
 
@@ -225,7 +225,7 @@ def main():
         raise spice.SimulationError(f"the tdc cell has {taps} taps and the logic {model.TAPS}")
 
     # Coarse codes from the band-search sweep, fine steps from the fine stage's own sweep
-    delays, seconds = dco.fine_stage_sweep(setting)
+    delays, seconds = dco.fine_stage_sweep(setting, fine_stage.GAIN_STEP, fine_stage.GAIN_OPTIONS)
     runs.add("dco_fine_stage", seconds)
     table = stage_table(search, delays)
     outcome = {ratio: run_model(table, tap, dither, ratio, ratio == JITTER_RATIO) for ratio in RATIOS}

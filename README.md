@@ -75,9 +75,9 @@ and signoff/dco_fine.limits.toml, and the open rows in signoff/pending.
 | DCO highest frequency, K = 0, F = 0 | 918.8 MHz | 629.6 MHz | 1299.1 MHz | 600 MHz or more | dco bench, closed ring, extracted fine stage (CI) |
 | DCO lowest frequency, K = 15, F = 255 | 230.8 MHz | 163.4 MHz | 317.7 MHz | 400 MHz or less | dco bench, closed ring, extracted fine stage (CI) |
 | Worst overlap of a coarse step by the fine range | 16.9 % | 15.1 % | 16.0 % | 10 % or more | dco bench, open ring and fine stage, extracted fine stage (CI) |
-| Smallest period step (fine and coarse) | 0.778 ps | 0.824 ps | 0.581 ps | 0 ps or more | dco bench, open ring and fine stage, extracted fine stage (CI) |
-| Smallest period step over six mismatch samples at typ | 0.646 to 0.770 ps | | | 0 ps or more | dco bench, extracted fine stage (CI) |
-| Mean fine step, varactor and leg segments | 0.842 and 1.071 ps | 0.986 and 1.526 ps | 0.615 and 0.814 ps | within 10 % of each other (missed) | dco bench, fine stage, extracted (CI) |
+| Smallest period step (fine and coarse) | 0.716 ps | 0.853 ps | 0.523 ps | 0 ps or more | dco bench, open ring and fine stage on the 37.5 ps grid, extracted fine stage (CI of the fine-grid commit) |
+| Smallest period step over six mismatch samples at typ | 0.661 to 0.704 ps | | | 0 ps or more | dco bench, extracted fine stage (CI of the fine-grid commit) |
+| Mean fine step, varactor and leg segments | 0.839 and 1.114 ps | 0.985 and 1.544 ps | 0.586 and 0.892 ps | within 10 % of each other (missed) | dco bench, fine stage, extracted (CI of the fine-grid commit) |
 | TDC span of 180 taps | 5.69 ns | 8.02 ns | 4.13 ns | 2.5 ns or more | tdc bench (CI) |
 | TDC span over six mismatch samples at typ | 5.677 to 5.701 ns | | | 2.5 ns or more | tdc bench, mismatch samples (CI of the progress commit) |
 | TDC tap | 31.8 ps | 44.8 ps | 23.1 ps | 21.5 ps or more at fast | tdc bench (CI) |
@@ -92,7 +92,11 @@ item only: the bandwidth row was met at every corner while it still stood on the
 sign-off refuses, so the row was taken off the list. Every other failure is on the list. The CI run of the later
 commit that made `make loop` show its progress (a fresh clone with an empty home folder, 61 min 29 s and
 454 CPU-minutes, SIGNOFF OPEN and SIGNOFF PASS) gave the same figures, and the TDC span over six mismatch
-samples, labelled "CI of the progress commit".
+samples, labelled "CI of the progress commit". The CI run of the commit that put the fine-stage sweep of the
+dco and fine benches on a 37.5 ps grid (fresh clone, empty home folder, 57 min 5 s and 439 CPU-minutes, SIGNOFF
+OPEN and SIGNOFF PASS) gave the same loop and TDC figures and the DCO step figures labelled "CI of the fine-grid
+commit"; its model bench ran on that grid too, and the model bench has since gone back to the 20 ps grid, whose
+figures are those in the table (`signoff sim signoff/clockgen.toml model --corner fast` on the final tree).
 
 Every loop row that was met before still holds on the extracted fine stage: lock_typical, lock_corners,
 relock, spur, tdc_span, dco_fmin, dco_fmax, dco_overlap, cold_start, peaking, logic_reset and agree_settle.
@@ -121,8 +125,8 @@ alone:
 |---|---|---|---|---|---|
 | DRC (the kit's KLayout deck), LVS (1486 devices, 261 ports) | pass | | | pass | signoff, layout (CI) |
 | Wiring capacitance of all nets (dco_fine.wiring_fF) | 544 fF | | | | signoff pex, extracted (CI) |
-| Smallest step of the fine stage alone over 256 codes (fine_monotonic) | 0.778 ps | 0.824 ps | 0.581 ps | 0 ps or more | fine bench, extracted (CI) |
-| Mean step, varactor and leg segments | 0.842 and 1.071 ps | 0.986 and 1.526 ps | 0.615 and 0.814 ps | within 10 % of each other (missed) | fine bench, extracted (CI) |
+| Smallest step of the fine stage alone over 256 codes (fine_monotonic) | 0.716 ps | 0.853 ps | 0.523 ps | 0 ps or more | fine bench, extracted (CI of the fine-grid commit) |
+| Mean step, varactor and leg segments | 0.839 and 1.114 ps | 0.985 and 1.544 ps | 0.586 and 0.892 ps | within 10 % of each other (missed) | fine bench, extracted (CI of the fine-grid commit) |
 | Layout fault layout_leg_b_on_a (Xleg37's B input on va) | caught by LVS | | | caught | signoff faults (CI) |
 
 The leg segment is steeper than the varactor segment on the drawing, because the extraction adds fixed
@@ -131,24 +135,37 @@ is positive at every corner and over the six mismatch samples, and the mean step
 1.3 ps. The extracted stage first put dco_fmax at 520 MHz at slow, and folding the core's mux and driver
 devices brought it back to 630 MHz (note "DCO highest frequency on the extracted fine stage").
 
-| Cost of a run, CPU seconds (accepted points) | typ | slow | fast |
+| Cost of a run, CPU seconds (accepted points), under CI's load | typ | slow | fast |
 |---|---|---|---|
-| Loop bench, ring runs for the first estimate | 131 | 99 | 163 |
-| Loop bench, code run on the loop deck | 324 (1 run) | 297 (1 run) | 376 (1 run) |
-| Loop bench, lock run, wake and 9 cycles | 765 (7,385) | 735 (7,302) | 884 (7,466) |
-| Loop bench, relock run, wake and 16 cycles past the step or the lock flag | 1,515 (14,536) | 1,348 (13,746) | 1,656 (14,026) |
-| Loop bench, open-ring runs for the model's table | 246 | 231 | 266 |
-| Loop bench, all runs | 2,980 | 2,710 | 3,345 |
-| Model bench, all runs | 781 | 773 | 787 |
-| dco bench, all runs | 972 | 1,000 | 959 |
-| dco bench, a mismatch sample | 921 to 933 | | |
+| Loop bench, ring runs for the first estimate | 186 | 142 | 224 |
+| Loop bench, code run on the loop deck | 403 (1 run) | 385 (1 run) | 474 (1 run) |
+| Loop bench, lock run, wake and 9 cycles | 1,077 (7,385) | 1,026 (7,302) | 1,230 (7,466) |
+| Loop bench, relock run, wake and 16 cycles past the step or the lock flag | 2,081 (14,536) | 1,914 (13,746) | 2,335 (14,026) |
+| Loop bench, open-ring runs for the model's table | 347 | 333 | 416 |
+| Loop bench, all runs | 4,094 | 3,801 | 4,680 |
+| Model bench, all runs (fine-stage sweep on the 20 ps grid) | 946 | 935 | 967 |
+| Model bench, its fine-stage sweep on the 20 ps grid | 784 | 755 | 811 |
+| dco bench, all runs | 1,018 | 1,048 | 987 |
+| dco bench, its fine-stage sweep on the 37.5 ps grid | 547 | 516 | 550 |
+| dco bench, a mismatch sample | 948 to 976 | | |
+
+The model bench's figures are from the CI run of the progress commit, whose model bench ran the 20 ps grid
+as the model bench does now; every other figure is from the CI run of the fine-grid commit (57 min 5 s and 439
+CPU-minutes in all). With the same accepted points, the loop runs cost up to 40 % more CPU there than in the
+CI run of the drawn-stage commit (765 s for the lock run at typ), because CI starts every run at once on 8
+cores and the CPU time of a run grows with the load.
 
 Sign-off orders its runs by the specification's rows, so the DCO's nine runs come first. `make signoff`
 therefore starts every run at once (`-j 20`), and the dco and model benches and the fine stage's own
 sign-off run at nice 10, so the loop bench's relock runs, which set the wall time, take the cores they
-need. The whole CI run took 48 min 18 s here. The fine stage's 1,486 transistors make every deck that holds
-it costlier than with the first stage, and the fine steps come from one sweep of the fine stage alone at a
-37.5 ps step limit (notes "Fine stage bench (fine)", "DCO bench fine sweep" and "Fine deck cost").
+need. The fine stage's 1,486 transistors make every deck that holds it costlier than with the first stage,
+and the fine steps come from one sweep of the fine stage alone (notes "Fine stage bench (fine)" and "DCO bench
+fine sweep"). That sweep runs 15 times in CI. In the dco and fine benches, whose rows read single steps against
+0 ps and the segment means, it runs on a 37.5 ps grid with trtol = 100 (40 points a code), which reads single
+steps within 0.144 ps of the 20 ps grid for about 0.7 of its CPU. The model bench keeps the 20 ps grid, because
+its loop gains are means over a few to a few tens of codes, and the 37.5 ps grid moved such a mean by 9 % at
+fast and the model's bandwidth at N = 10 from 1.88 to 1.70 MHz in the CI run of the fine-grid commit (note
+"Fine deck cost").
 
 ![Lock at typical](doc/plots/lock_typ.png)
 

@@ -20,7 +20,33 @@ rows judge: the smallest step stays at 0.52 ps or more at every corner against a
 segment means differ by 27 to 55 %, far outside the 10 % row whatever the grid. The fine bench at typ on
 the changed deck (`signoff sim signoff/dco_fine.toml fine --corner typ`, extracted stage, alone on the
 machine) gave fine_monotonic 0.7162 ps against 0.7783 ps on the 20 ps grid, in 447 s of analysis time for
-10,384 points. Its figures in the README come from the CI run of this change.
+10,384 points.
+
+## In CI, and the model bench back on the 20 ps grid
+
+The CI run of that change (a fresh clone with an empty home folder) passed in 57 min 5 s for 439
+CPU-minutes, against 61 min 29 s and 454 before. The deck took 516 to 576 s of CPU in the dco bench and its
+samples and 508 to 541 s in the model bench, against 750 to 810 s, which saved about 3,800 s. The loop bench
+took about 1,900 s more than in the run before, with the same accepted points in every run, so the total fell
+by 15 CPU-minutes only. CI stays over its 420 CPU-minutes.
+
+The dco and fine rows moved as the runs above said: step_min_ps 0.7162, 0.8531 and 0.5229 ps at typ, slow and
+fast, and the segment means by up to 0.078 ps (the leg segment at fast, 0.892 against 0.814 ps). The model's
+bandwidth at fast, N = 10, fell from about 1.88 to 1.7022 MHz (limit 1.6 MHz), with the loop gain against the
+normalization's estimate at 0.883. That N acquires F = 119.7, just below the segments' boundary at F = 128,
+and the model takes its gains from means over a few to a few tens of codes there. Over F = 100 to 128 at fast
+the 37.5 ps grid reads 0.532 ps a code where the 20 ps grid reads 0.587 (-9.4 %), and over F = 128 to 160 0.893
+against 0.855 (+4.5 %) (build/model/fast of an earlier model bench run against the CI run's sweep). The grid's
+wave of 60 to 70 codes thus moves multi-code means by as much as the single steps it was judged on, which the
+rows of the dco and fine benches can take but the model's loop gains cannot. The model bench therefore runs
+the sweep on the 20 ps grid with the default tolerances again (fine.GAIN_STEP, the same deck as before this
+change), and only the dco and fine benches, 12 of the 15 runs, keep the 37.5 ps grid.
+On the final tree the model bench at fast (`signoff sim signoff/clockgen.toml model --corner fast`,
+in a run folder of its own) gave again the figures of the CI run before the change: bandwidth 1.8785 to
+2.0585 MHz (gain ratio 0.952 at N = 10), peaking 0.615 to 0.647 dB, cold start 4.64 to 5.6 us and
+jitter_quantization_ps 3.92, with 965 s of CPU for the sweep. That puts about 12 CPU-minutes back into CI,
+so CI stands near 451 CPU-minutes by the figures above (not measured as a whole), and the 420 are still to
+be found in the other benches.
 
 ## What the deck costs
 
