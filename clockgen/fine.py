@@ -242,17 +242,39 @@ def crossing(time, value, level, start, stop, rising):
     return time[index] + roots[0]
 
 
+def slot_delays(time, value, supply, count):
+    """[(fall, rise) delay in seconds from launch to fine_out] for each of the deck's first count code slots."""
+    level = supply[-1] / 2
+    if count < 1:
+        raise BenchError("a deck has at least one code slot")
+    if time[-1] < launch_time(count - 1) + PERIOD:
+        raise BenchError(f"the table ends at {time[-1] * 1e9:.4g} ns, before the last code's edges")
+    found = []
+    for index in range(count):
+        start = launch_time(index)
+        found.append(tuple(crossing(time, value, level, launch, launch + PERIOD, edge == "rise") - launch
+                           for edge, launch in (("fall", start), ("rise", start + RISE_TO_FALL))))
+    return found
+
+
 def delays(time, value, supply, codes=range(CODES)):
     """{(edge, code): delay in seconds} from launch to fine_out."""
-    level = supply[-1] / 2
-    if time[-1] < launch_time(len(codes) - 1) + PERIOD:
-        raise BenchError(f"the table ends at {time[-1] * 1e9:.4g} ns, before the last code's edges")
+    codes = list(codes)
     found = {}
-    for index, code in enumerate(codes):
-        start = launch_time(index)
-        for edge, launch in (("fall", start), ("rise", start + RISE_TO_FALL)):
-            found[edge, code] = crossing(time, value, level, launch, launch + PERIOD, edge == "rise") - launch
+    for code, (fall, rise) in zip(codes, slot_delays(time, value, supply, len(codes))):
+        found["fall", code], found["rise", code] = fall, rise
     return found
+
+
+def slot_periods(time, value, supply, count):
+    """Rise plus fall delay of each of the deck's first count code slots in order, in seconds, for a deck
+    whose codes repeat or jump."""
+    result = []
+    for index, (fall, rise) in enumerate(slot_delays(time, value, supply, count)):
+        if not (fall > 0 and rise > 0):
+            raise BenchError(f"slot {index}: delays {fall:.6g} and {rise:.6g} s, a delay must be positive")
+        result.append(rise + fall)
+    return np.array(result)
 
 
 def periods(found, codes=range(CODES)):

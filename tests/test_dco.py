@@ -184,10 +184,27 @@ def test_fine_stage_sweep_runs_the_fine_deck_on_the_corner_cells(monkeypatch):
     periods, seconds = dco.fine_stage_sweep(Corner())
     assert decks == ["title\n.include header\n.include cells\nbody\n"]
     assert list(periods) == [3.0] and seconds == 3.0
-    # the fine bench's grid unless the caller asks for another
-    assert grids == [{"max_step": dco.fine_stage.MAX_STEP, "options": dco.fine_stage.OPTIONS}]
+    # all 256 codes on the fine bench's grid unless the caller asks for another
+    assert list(grids[0].pop("codes")) == list(range(256))
+    assert grids == [{"max_step": dco.fine_stage.MAX_STEP, "options": dco.fine_stage.OPTIONS, "title": None}]
     dco.fine_stage_sweep(Corner(), 2e-11, "")
-    assert grids[1] == {"max_step": 2e-11, "options": ""}
+    assert grids[1]["max_step"] == 2e-11 and grids[1]["options"] == ""
+
+
+def test_fine_stage_sweep_of_some_slots_returns_each_slot_in_order(monkeypatch, capsys):
+    grids, names = [], []
+    monkeypatch.setattr(dco.fine_stage, "deck", lambda **grid: grids.append(grid) or
+                        "title\n.include $ROOT/spice/dco_core.sp\n.include $ROOT/spice/dco_fine.sp\nbody\n")
+    monkeypatch.setattr(dco.spice, "run", lambda text, folder, name: (names.append(name) or "log", 4.0))
+    monkeypatch.setattr(dco.fine_stage, "samples", lambda log: (np.array([0.0, 1e-9]), "value", "supply"))
+    monkeypatch.setattr(dco.fine_stage, "slot_periods",
+                        lambda time, value, supply, count: np.arange(count) * 1e-12 + 5e-10)
+    periods, seconds = dco.fine_stage_sweep(Corner(), 2e-11, "", codes=[40, 41, 96, 96], name="model_fine_0")
+    assert grids[0]["codes"] == [40, 41, 96, 96]
+    assert grids[0]["title"] == "DCO fine stage, 4 code slots from F = 40"
+    assert names == ["model_fine_0"] and seconds == 4.0
+    assert list(periods) == pytest.approx([5e-10, 5.01e-10, 5.02e-10, 5.03e-10])
+    assert "model_fine_0: 4.0 s CPU" in capsys.readouterr().err
 
 
 def test_fine_stage_sweep_refuses_a_deck_with_other_includes(monkeypatch):

@@ -236,3 +236,29 @@ def test_gain_grid_is_the_20_ps_deck_with_default_tolerances():
     assert "\n.tran 3.75e-11 389.1n 0 3.75e-11\n.option acct trtol=100 vntol=1e-4 abstol=1e-10\n" in coarse
     period = fine.RISE_TO_FALL + fine.FALL_TO_RISE
     assert round(period / fine.GAIN_STEP, 9) == 75 and round(period / fine.MAX_STEP, 9) == 40
+
+
+# decks whose codes jump or repeat
+
+def test_slots_read_in_order_of_launch(good_log):
+    # Slot i is read at launch i whatever code it holds: the first five slots are codes 0 to 4 here, 1250 ps
+    # and then 1.0 ps a code longer. A rise paired with the next slot's fall would be 1 ps off.
+    periods = fine.slot_periods(*fine.samples(good_log.read_text()), 5)
+    fall, rise = synthetic_delays()
+    assert periods == pytest.approx([(fall[code] + rise[code]) * PS for code in range(5)], abs=0.005 * PS)
+    assert periods[0] == pytest.approx(1250 * PS, abs=0.005 * PS)
+
+
+def test_slots_beyond_the_table_or_none_fail(good_log):
+    time, value, supply = fine.samples(good_log.read_text())
+    with pytest.raises(fine.BenchError, match="before the last code's edges"):
+        fine.slot_periods(time, value, supply, fine.CODES + 1)
+    with pytest.raises(fine.BenchError, match="at least one code slot"):
+        fine.slot_periods(time, value, supply, 0)
+
+
+def test_a_slot_whose_edge_comes_before_its_launch_fails(good_log, monkeypatch):
+    time, value, supply = fine.samples(good_log.read_text())
+    monkeypatch.setattr(fine, "crossing", lambda time, value, level, start, stop, rising: start - 1e-12)
+    with pytest.raises(fine.BenchError, match="slot 0: .* must be positive"):
+        fine.slot_periods(time, value, supply, 3)

@@ -325,3 +325,94 @@ def test_stage_table_refuses_short_or_garbled_sweeps():
     delays[7] = np.nan
     with pytest.raises(ValueError, match="not finite"):
         bench.stage_table(search, delays)
+
+
+def test_stage_table_from_some_codes_is_straight_between_them():
+    from clockgen.benches import model as bench
+    search = 1e-9 + 0.2e-9 * np.arange(16)
+    delays = {0: 0.5e-9, model.SEARCH_CODE: 0.5e-9 + 21e-12, 255: 0.5e-9 + 21e-12 + 2 * 234e-12}
+    table = bench.stage_table(search, delays)
+    # each K keeps its band-search period at F = 21; above it the steps are 2 ps and below it 1 ps
+    assert table.period(5, model.SEARCH_CODE) == pytest.approx(search[5], abs=1e-18)
+    assert table.period(5, 255) - search[5] == pytest.approx(468e-12, rel=1e-9)
+    assert table.period(5, 100) - search[5] == pytest.approx(158e-12, rel=1e-9)
+    assert table.period(5, 0) == pytest.approx(search[5] - 21e-12, rel=1e-12)
+    assert sorted(table.measured[9]) == [0, model.SEARCH_CODE, 255]
+
+
+def test_stage_table_from_some_codes_refuses_a_sweep_without_the_search_code_or_out_of_range():
+    from clockgen.benches import model as bench
+    search = 1e-9 + 0.2e-9 * np.arange(16)
+    with pytest.raises(ValueError, match="band-search code"):
+        bench.stage_table(search, {0: 0.5e-9, 255: 0.8e-9})
+    with pytest.raises(ValueError, match="outside 0 to 255"):
+        bench.stage_table(search, {model.SEARCH_CODE: 0.5e-9, 256: 0.8e-9})
+    with pytest.raises(ValueError, match="not finite"):
+        bench.stage_table(search, {model.SEARCH_CODE: 0.5e-9, 40: float("nan")})
+
+
+def test_sweep_slots_lead_each_run_of_codes_by_the_code_below():
+    from clockgen.benches import model as bench
+    slots, where = bench.sweep_slots([255, 22, 5, 0, 21, 1, 32, 22])
+    assert slots == [0, 1, 4, 5, 20, 21, 22, 31, 32, 254, 255]
+    assert where == {0: 0, 1: 1, 5: 3, 21: 5, 22: 6, 32: 8, 255: 10}
+    assert all(slots[index] == code for code, index in where.items())
+
+
+@pytest.mark.parametrize("codes", [[], [-1, 4], [3, 256]])
+def test_sweep_slots_refuse_no_codes_or_codes_off_the_line(codes):
+    from clockgen.benches import model as bench
+    with pytest.raises(ValueError, match="must lie in 0 to 255"):
+        bench.sweep_slots(codes)
+
+
+def curved_delays():
+    """Fine delays of the linear table's steps, bent so that a straight line between distant codes is off."""
+    codes = np.arange(256)
+    return 0.5e-9 + FINE_STEP * codes + 0.3 * FINE_STEP * np.sin(codes / 9.0)
+
+
+def visited_inputs():
+    from clockgen.benches import model as bench
+    delays = curved_delays()
+    search = 1.05e-9 + COARSE_STEP * np.arange(16) + delays[model.SEARCH_CODE] - 0.5e-9
+    decks = []
+
+    def sweep(slots, round_):
+        decks.append((round_, list(slots)))
+        return delays[slots]
+    return bench, delays, search, decks, sweep
+
+
+def outcome_figures(outcome):
+    return {ratio: (result.locked, result.coarse, result.fine, result.lock_cycle, result.kdco, result.tv,
+                    figures, gain, seconds)
+            for ratio, (result, gain, figures, seconds) in outcome.items()}
+
+
+def test_visited_sweep_gives_the_full_tables_outcome_from_fewer_codes():
+    bench, delays, search, decks, sweep = visited_inputs()
+    found, table, outcome, rounds = bench.visited_sweep(search, TAP, TAP / 4, sweep)
+    full = bench.stage_table(search, delays)
+    expected = {ratio: bench.run_model(full, TAP, TAP / 4, ratio, ratio == bench.JITTER_RATIO)
+                for ratio in bench.RATIOS}
+    assert outcome_figures(outcome) == outcome_figures(expected)
+    assert all(result.locked for result, *_ in outcome.values())
+    # more than one round, every code read measured, each at its own delay, and far fewer than 256
+    assert rounds == len(decks) >= 2 and [round_ for round_, _ in decks] == list(range(rounds))
+    assert table.read <= set(found) and len(found) < 128
+    assert all(found[code] == delays[code] for code in found)
+    assert set(bench.FIRST_CODES) <= set(found)
+
+
+def test_visited_sweep_that_does_not_close_fails(monkeypatch):
+    bench, delays, search, decks, sweep = visited_inputs()
+    monkeypatch.setattr(bench, "SWEEP_ROUNDS", 1)
+    with pytest.raises(bench.spice.SimulationError, match="unmeasured fine codes after 1 rounds"):
+        bench.visited_sweep(search, TAP, TAP / 4, sweep)
+
+
+def test_visited_sweep_refuses_a_deck_with_too_few_delays():
+    bench, delays, search, decks, _ = visited_inputs()
+    with pytest.raises(ValueError, match="delays for"):
+        bench.visited_sweep(search, TAP, TAP / 4, lambda slots, round_: delays[slots][:-1])

@@ -300,21 +300,29 @@ def _fine_run(setting, name, k, table, shortest, max_step=MAX_STEP):
     return rows[LEADS:], cpu
 
 
-def fine_stage_sweep(setting, max_step=fine_stage.MAX_STEP, options=fine_stage.OPTIONS):
+def fine_stage_sweep(setting, max_step=fine_stage.MAX_STEP, options=fine_stage.OPTIONS, codes=None,
+                     name="dco_fine_stage"):
     """Rise plus fall delay in seconds of every fine code through the fine stage and the core's own drivers.
 
     Only the fine stage and the va and vb drivers' load change with F, so these delays step exactly as the
     ring period does. The deck is the fine stage's own bench (clockgen.fine), here on this corner's cells.
+    With codes, a list in which codes may jump or repeat, the deck holds those slots instead, and the delay
+    of every slot is returned in order.
     """
-    title, body = fine_stage.deck(max_step=max_step, options=options).split("\n", 1)
+    slots = None if codes is None else [int(code) for code in codes]
+    title = None if slots is None else f"DCO fine stage, {len(slots)} code slots from F = {slots[0]}"
+    title, body = fine_stage.deck(codes=range(fine_stage.CODES) if slots is None else slots, max_step=max_step,
+                                  options=options, title=title).split("\n", 1)
     includes = ".include $ROOT/spice/dco_core.sp\n.include $ROOT/spice/dco_fine.sp\n"
     if includes not in body:
         raise spice.SimulationError("the fine stage deck no longer includes the cells where this bench expects")
-    log, seconds = spice.run(setting.preamble(title) + body.replace(includes, ""), setting.folder, "dco_fine_stage")
+    log, seconds = spice.run(setting.preamble(title) + body.replace(includes, ""), setting.folder, name)
     time, value, supply = fine_stage.samples(log)
-    print(f"dco_fine_stage: {seconds:.1f} s CPU, {len(time)} accepted points, {time[-1] * 1e9:.1f} ns",
+    print(f"{name}: {seconds:.1f} s CPU, {len(time)} accepted points, {time[-1] * 1e9:.1f} ns",
           file=sys.stderr, flush=True)
-    return fine_stage.periods(fine_stage.delays(time, value, supply)), seconds
+    if slots is None:
+        return fine_stage.periods(fine_stage.delays(time, value, supply)), seconds
+    return fine_stage.slot_periods(time, value, supply, len(slots)), seconds
 
 
 def _periods(rows):

@@ -24,6 +24,13 @@ FINE_STEP_LIMIT = 10e-12
 # One simulation at a time: in CI the bench runs beside the loop bench's corners, which set the wall time.
 PARALLEL = 1
 
+# The model reads only a few tens of the 256 fine codes at a corner: the band-search code, the normalization's
+# codes 32 apart, the codes the loop visits while it locks and tracks, and the loop gain's codes either side of
+# the acquired one. The fine-stage deck measures those alone (visited_sweep), starting from every 32nd code,
+# and a deck whose every code follows the code below it costs about 1.5 ns of simulated time a slot.
+FIRST_CODES = (*range(0, model.FINE_CODES, 32), model.SEARCH_CODE, model.FINE_CODES - 1)
+SWEEP_ROUNDS = 6
+
 TDC_STEP = 10e-12
 TDC_SPAN_TAPS = 63
 REFERENCE_EDGE = 125e-12
@@ -182,21 +189,85 @@ def search_sweep(setting, runs):
     return dco._periods(result[model.SEARCH_CODE])
 
 
-def stage_table(search, delays):
+def stage_table(search, delays, kind=model.DcoTable):
     """The model's DCO table: each coarse code's band-search period, moved by the fine stage's delay steps.
 
     Only the fine stage and its drivers' load change with F, and they do so alike at every K, so the steps of
-    the fine stage's own sweep stand for every coarse code.
+    the fine stage's own sweep stand for every coarse code. delays holds all 256 fine codes in order, or is a
+    {fine code: delay} of some codes, the band-search code among them; the table is straight between them.
     """
-    search, delays = np.asarray(search, dtype=float), np.asarray(delays, dtype=float)
-    if search.shape != (model.COARSE_CODES,) or delays.shape != (model.FINE_CODES,):
-        raise ValueError(f"{search.size} band-search periods and {delays.size} fine delays, "
-                         f"{model.COARSE_CODES} and {model.FINE_CODES} expected")
-    if not (np.all(np.isfinite(search)) and np.all(np.isfinite(delays))):
+    search = np.asarray(search, dtype=float)
+    if isinstance(delays, dict):
+        codes = sorted(delays)
+        if any(not isinstance(code, (int, np.integer)) or not 0 <= code < model.FINE_CODES for code in codes):
+            raise ValueError(f"a fine code of the sweep lies outside 0 to {model.FINE_CODES - 1}")
+        if model.SEARCH_CODE not in delays:
+            raise ValueError(f"the sweep holds no delay at the band-search code F = {model.SEARCH_CODE}")
+        values = np.array([delays[code] for code in codes], dtype=float)
+    else:
+        values = np.asarray(delays, dtype=float)
+        codes = list(range(values.size))
+        if values.shape != (model.FINE_CODES,):
+            raise ValueError(f"{values.size} fine delays, {model.FINE_CODES} expected")
+    if search.shape != (model.COARSE_CODES,):
+        raise ValueError(f"{search.size} band-search periods, {model.COARSE_CODES} expected")
+    if not (np.all(np.isfinite(search)) and np.all(np.isfinite(values))):
         raise ValueError("a band-search period or a fine delay is not finite")
-    shift = delays - delays[model.SEARCH_CODE]
-    return model.DcoTable({k: dict(enumerate(search[k] + shift)) for k in range(model.COARSE_CODES)},
-                          allow_reversed=True)
+    shift = values - values[codes.index(model.SEARCH_CODE)]
+    return kind({k: dict(zip(codes, search[k] + shift)) for k in range(model.COARSE_CODES)}, allow_reversed=True)
+
+
+class ReadTable(model.DcoTable):
+    """A DCO table that notes every fine code the model reads from it."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.read = set()
+
+    def period(self, coarse, fine):
+        self.read.add(int(fine))
+        return super().period(coarse, fine)
+
+
+def sweep_slots(codes):
+    """Slots of a fine-stage deck that measures the given fine codes, and the slot of each code.
+
+    In the full sweep every code follows the code below it, one line moving. Here every run of consecutive
+    codes is led by the code below its first, so each measured code still follows a one-line step after the
+    jump. Code 0 follows the deck's own lead slots, which hold the first code, as in the full sweep."""
+    codes = sorted({int(code) for code in codes})
+    if not codes or codes[0] < 0 or codes[-1] >= model.FINE_CODES:
+        raise ValueError(f"fine codes to measure must lie in 0 to {model.FINE_CODES - 1}: {codes}")
+    slots, where = [], {}
+    for code in codes:
+        if code > 0 and (not slots or slots[-1] != code - 1):
+            slots.append(code - 1)
+        where[code] = len(slots)
+        slots.append(code)
+    return slots, where
+
+
+def visited_sweep(search, tap, dither, sweep):
+    """The fine delays at the codes the model reads, and the model's outcome on them.
+
+    sweep(slots, round) measures a deck's slots and returns their delays. The first deck holds FIRST_CODES.
+    The model then runs at every N on the table of the codes measured so far, straight between them, and the
+    codes it read there and that are not measured yet make the next deck. Once a round reads only measured
+    codes, the model has run exactly as on the full sweep. Returns (delays, table, outcome, rounds)."""
+    delays, wanted = {}, set(FIRST_CODES)
+    for round_ in range(SWEEP_ROUNDS):
+        slots, where = sweep_slots(wanted)
+        measured = sweep(slots, round_)
+        if len(measured) != len(slots):
+            raise ValueError(f"the sweep gave {len(measured)} delays for {len(slots)} slots")
+        delays.update({code: float(measured[index]) for code, index in where.items()})
+        table = stage_table(search, delays, ReadTable)
+        outcome = {ratio: run_model(table, tap, dither, ratio, ratio == JITTER_RATIO) for ratio in RATIOS}
+        wanted = table.read - set(delays)
+        if not wanted:
+            return delays, table, outcome, round_ + 1
+    raise spice.SimulationError(f"the model still read {len(wanted)} unmeasured fine codes after {SWEEP_ROUNDS} "
+                                f"rounds: {sorted(wanted)}")
 
 
 def run_model(table, tap, dither, ratio, jitter):
@@ -224,14 +295,20 @@ def main():
     if taps != model.TAPS:
         raise spice.SimulationError(f"the tdc cell has {taps} taps and the logic {model.TAPS}")
 
-    # Coarse codes from the band-search sweep, fine steps from the fine stage's own sweep
-    delays, seconds = dco.fine_stage_sweep(setting, fine_stage.GAIN_STEP, fine_stage.GAIN_OPTIONS)
-    runs.add("dco_fine_stage", seconds)
-    table = stage_table(search, delays)
-    outcome = {ratio: run_model(table, tap, dither, ratio, ratio == JITTER_RATIO) for ratio in RATIOS}
+    # Coarse codes from the band-search sweep, fine steps from the fine stage's own deck at the codes the
+    # model reads
+    def sweep(slots, round_):
+        name = f"model_fine_{round_}"
+        periods, seconds = dco.fine_stage_sweep(setting, fine_stage.GAIN_STEP, fine_stage.GAIN_OPTIONS, slots, name)
+        runs.add(name, seconds)
+        log(f"{name}: {len(slots)} slots, F {' '.join(map(str, slots))}")
+        return periods
 
-    # A reversed step is the dco bench's row to judge, so the model runs through it and counts it here.
-    reversed_steps = [int(f) for f in np.nonzero(np.diff(delays) <= 0)[0]]
+    delays, table, outcome, rounds = visited_sweep(search, tap, dither, sweep)
+
+    # A reversed step is the dco bench's row to judge, so the model runs through it and counts it here, between
+    # neighbouring measured codes.
+    reversed_steps = [f for f in sorted(delays) if f + 1 in delays and delays[f + 1] <= delays[f]]
     for f in reversed_steps:
         log(f"reversed fine step after F {f}")
     with open(setting.folder / "model_table.txt", "w") as record:
@@ -255,6 +332,8 @@ def main():
         if seconds is not None:
             print(f"jitter_quantization_ps = {seconds * 1e12:.3f}")
     print(f"reversed_steps = {len(reversed_steps)}")
+    print(f"fine_codes_measured = {len(delays)}")
+    print(f"fine_rounds = {rounds}")
     print(f"tap_ps = {tap * 1e12:.3f}")
     print(f"dither_ps = {dither * 1e12:.3f}")
     for name, seconds, points in runs.rows:

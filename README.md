@@ -165,7 +165,10 @@ fine sweep"). That sweep runs 15 times in CI. In the dco and fine benches, whose
 steps within 0.144 ps of the 20 ps grid for about 0.7 of its CPU. The model bench keeps the 20 ps grid, because
 its loop gains are means over a few to a few tens of codes, and the 37.5 ps grid moved such a mean by 9 % at
 fast and the model's bandwidth at N = 10 from 1.88 to 1.70 MHz in the CI run of the fine-grid commit (note
-"Fine deck cost").
+"Fine deck cost"). On that grid the model bench times only the fine codes that the model reads, some 50 a
+corner in three decks, which at fast gave the same cold starts and loop gains within 0.04 % as the full sweep for 438 s of
+CPU against 1,005 s, run side by side outside CI (note "Model bench measured every fine code"); the cost
+table above still shows the full sweep.
 
 ![Lock at typical](doc/plots/lock_typ.png)
 
