@@ -115,9 +115,9 @@ the part it needs is on the pending list (signoff/pending).
      - high
      - Two all-transistor runs at every corner. The lock run wakes from calibrated standby with the
        retained codes and gives lock_error, spur, power and the count check. The relock run wakes
-       from standby with every reference edge from k0 + 2 one nanosecond late, runs 16 cycles past the
-       step (or until the lock flag rises), and compares settling and overshoot with the model's run
-       of the same start. Codes are loaded through the register block's code-load.
+       from standby with every reference edge from k0 + 2 one nanosecond late, runs until the lock
+       flag rises, and compares settling and overshoot with the model's run of the same start over
+       every reference edge past the step. Codes are loaded through the register block's code-load.
      - Loop bench, lock run and relock run side by side at every corner (CI). The model's run of the
        same start takes the logic's dither state on the wake edge, a table from settled fine runs and
        the start period that the run's drift before the loop acts shows. Unit tests of the dither
@@ -212,8 +212,10 @@ the part it needs is on the pending list (signoff/pending).
      - A transistor run of about 22 cycles with the step after 8 ends before the overshoot peak
        (about 26 cycles after the step), so the agreement rows would compare truncated responses.
      - high
-     - Superseded by finding 11: model and transistors are compared over the same 16-cycle window
-       after the step, where the 2 MHz loop's overshoot is within a few per cent of its peak.
+     - Superseded by finding 11: model and transistors are compared over the same cycles, from the
+       step to the lock flag (17 to 18 cycles after the step in the runs so far). That still ends
+       before the model's overshoot peak, 23 to 25 cycles after a step, which only the settling run
+       of the revised verification reaches (not built yet).
      - Relock run of the loop bench (CI) against the model's run of the same start.
    * - R5
      - CLK_OUT passes the band search's trial frequencies (up to 753 MHz at fast) and, on standby

@@ -149,12 +149,16 @@ class Supply:
     vdd = 1.2
 
 
+# a relock run that ends 16 cycles past the step
+CYCLES = 16
+
+
 def test_dither_state_is_read_on_the_wake_edge():
-    k0, edges = 5, loop.STEP_EDGE + loop.WINDOW + 1
+    k0, edges = 5, loop.STEP_EDGE + CYCLES + 1
     fref, data = dither_record(0x2B6C, k0, edges)
     assert loop.dither_state(data, Supply(), fref, k0) == 0x2B6C
-    # the relock run stops about 2 ns after the window's last edge
-    end = data["time"] <= fref[k0 + loop.STEP_EDGE + loop.WINDOW] + 2e-9
+    # the relock run stops about 2 ns after its last edge
+    end = data["time"] <= fref[k0 + loop.STEP_EDGE + CYCLES] + 2e-9
     assert loop.dither_state({"time": data["time"][end], "v(dith)": data["v(dith)"][end]}, Supply(), fref, k0) == 0x2B6C
     # one edge later gives the state one step on, so an edge swapped for its neighbour is caught
     fref, data = dither_record(0x2B6C, k0, edges, skip=1)
@@ -162,13 +166,34 @@ def test_dither_state_is_read_on_the_wake_edge():
 
 
 def test_dither_state_fails_on_a_short_or_stuck_record():
-    k0, edges = 5, loop.STEP_EDGE + loop.WINDOW + 1
+    k0, edges = 5, loop.STEP_EDGE + CYCLES + 1
     fref, data = dither_record(0x2B6C, k0, edges)
     short = {"time": data["time"][data["time"] < fref[-3]], "v(dith)": data["v(dith)"][data["time"] < fref[-3]]}
     with pytest.raises(loop.SimulationError):
         loop.dither_state(short, Supply(), fref, k0)
     with pytest.raises(ValueError):
         loop.dither_state({"time": data["time"], "v(dith)": data["v(dith)"] * 0}, Supply(), fref, k0)
+
+
+def test_response_ends_on_the_last_reference_edge_with_a_clock_edge_after_it():
+    k0 = 5
+    fref = np.arange(k0 + 20) * loop.REFERENCE_PERIOD
+    # the clock runs to 3 ns past edge k0 + 17, so that edge is the last one read
+    ckv = np.arange(0, fref[k0 + 17] + 3e-9, loop.REFERENCE_PERIOD / loop.N)
+    assert loop.response_end(fref, ckv, k0) == k0 + 17
+    # a clock edge exactly on a reference edge does not count as after it
+    assert loop.response_end(fref, ckv[ckv <= fref[k0 + 16]], k0) == k0 + 15
+
+
+def test_response_end_fails_on_a_run_that_stopped_early():
+    k0 = 5
+    fref = np.arange(k0 + 20) * loop.REFERENCE_PERIOD
+    ckv = np.arange(0, fref[k0 + 14] + 3e-9, loop.REFERENCE_PERIOD / loop.N)
+    assert loop.MIN_RESPONSE == 14
+    with pytest.raises(loop.SimulationError):
+        loop.response_end(fref, ckv, k0)
+    with pytest.raises(loop.SimulationError):
+        loop.response_end(fref, np.array([]), k0)
 
 
 def test_agreement_is_taken_against_the_model_in_both_orders():

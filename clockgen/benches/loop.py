@@ -28,12 +28,17 @@ FACTOR_EDGES = 8
 # lock run: wake with the retained codes, then 8 cycles of lock
 LOCK_WINDOW = range(1, 9)
 
-# relock run: standby, wake, every reference edge from k0 + STEP_EDGE 1 ns late, WINDOW cycles past the step
+# relock run: standby, wake, every reference edge from k0 + STEP_EDGE 1 ns late, until the lock flag rises
 STEP_EDGE = 2
 STEP = 1e-9
-WINDOW = 16
-# The run goes on past the window until the lock flag rises, but never beyond the row's limit.
+# The run ends when the lock flag rises, and at the row's limit at the latest. Its response is read over every
+# reference edge the run holds past the step. The model's dither starts from the logic's LFSR state on the wake
+# edge, which takes the 15 bits registered on edges k0 to k0 + 14, so a lock flag that rose before edge k0 + 15
+# would hold the run on to there (the flag needs eight cycles in its window after the loop has settled, and rose
+# 19 to 20 cycles after the wake in the runs so far).
 RELOCK_LIMIT = 32
+DITHER_EDGES = 15
+MIN_RESPONSE = DITHER_EDGES - STEP_EDGE + 1
 # fine codes either side of the retained one in the model's table
 MODEL_WINDOW = 20
 
@@ -272,13 +277,11 @@ def relock_run(setting, preset, logic):
     schedule = Schedule(N, preset["k"], preset["f"], preset["kdco"], preset["tv"], RELOCK_LIMIT + 1,
                         late_from=STEP_EDGE, late=STEP)
     k0 = schedule.k0
-    # A bench-only marker rises once the window is over, so the run stops at the window's end or at the lock
-    # flag, whichever is later, and at the row's limit at the latest.
-    # The last window edge needs a CKV edge after it, which can come up to a period and a half later.
-    window_end = schedule.edges[k0 + STEP_EDGE + WINDOW] + 1.5 * REFERENCE_PERIOD / N + 0.5e-9
+    # A bench-only marker rises once edge k0 + DITHER_EDGES has a CKV edge after it (up to a period and a half
+    # later), so the run stops at the lock flag, or at that marker if the flag is earlier.
+    held = schedule.edges[k0 + DITHER_EDGES] + 1.5 * REFERENCE_PERIOD / N + 0.5e-9
     lines = loop_deck(setting, "clockgen relock run on transistors", schedule, N, "relock_cosim", logic)
-    lines += [f"Vwindow window 0 PWL(0 0 {window_end:.6e} 0 {window_end + 1e-12:.6e} 1)",
-              "Bdone done 0 V = v(window) * v(lock)"]
+    lines += [f"Vheld held 0 PWL(0 0 {held:.6e} 0 {held + 1e-12:.6e} 1)", "Bdone done 0 V = v(held) * v(lock)"]
     stop = schedule.edges[k0 + RELOCK_LIMIT] + 1.5e-9
     return simulate(setting, "loop_relock", lines, stop, PROBES, LOOP_STEP, stop_when="done"), schedule
 
@@ -336,22 +339,36 @@ def relock_figures(data, setting, schedule):
     else:
         relock = int(np.searchsorted(fref, lock[0]) - 1 - k0)
 
-    # The reference steps late, so the clock first leads by STEP and then follows: its delay is the response.
-    reference = fref[k0 + 1:k0 + STEP_EDGE + WINDOW + 1]
+    # The reference steps late, so the clock first leads by STEP and then follows: its delay is the response,
+    # read at every reference edge past the step that has a CKV edge after it before the run ends.
+    last = response_end(fref, ckv, k0)
+    reference = fref[k0 + 1:last + 1]
     phase = measure.phase_error_ui(reference, ckv, N)
     target = REFERENCE_PERIOD / N
     response = STEP - (phase[STEP_EDGE - 1:] - phase[STEP_EDGE - 2]) * target
     try:
         settle, overshoot = measure.step_response(response, STEP)
     except ValueError as error:
-        log(f"relock run: no settling time in the window, {error}")
+        log(f"relock run: no settling time before the run's end, {error}")
         settle = overshoot = None
-    errors, captures = count_check(data, setting, fref[k0], fref[k0 + STEP_EDGE + WINDOW])
-    return relock, response, settle, overshoot, errors, captures, dither_state(data, setting, fref, k0)
+    errors, captures = count_check(data, setting, fref[k0], fref[last])
+    return (relock, response, settle, overshoot, errors, captures,
+            dither_state(data, setting, fref[:last + 1], k0))
+
+
+def response_end(fref, ckv, k0):
+    """Index of the last reference edge of the relock response: the last one with a CKV edge after it.
+    The run holds at least MIN_RESPONSE edges past the step, so fewer means it stopped early."""
+    last = int(np.searchsorted(fref, ckv[-1], side="left")) - 1 if len(ckv) else -1
+    if last - (k0 + STEP_EDGE) + 1 < MIN_RESPONSE:
+        raise SimulationError(f"relock run: {max(last - (k0 + STEP_EDGE) + 1, 0)} reference edges past the step "
+                              f"before the run's end, {MIN_RESPONSE} needed")
+    return last
 
 
 def dither_state(data, setting, fref, k0):
-    """The logic's dither LFSR state on edge k0, from the dith bit it registered on each edge of the window.
+    """The logic's dither LFSR state on edge k0, from the dith bit it registered on each edge from k0 to the
+    last of fref.
 
     The clock of the dither runs on every register write of the code-load as well, so the state on the wake
     is not the reset seed, and the model must start its dither from the same state."""
@@ -359,10 +376,10 @@ def dither_state(data, setting, fref, k0):
 
     time_axis, dith = data["time"], data["v(dith)"]
     # The bit registered on edge j is read half a reference period later, before edge j + 1. The run may
-    # stop soon after the window's last edge, so its bit is left out.
-    samples = np.searchsorted(time_axis, fref[k0:k0 + STEP_EDGE + WINDOW] + REFERENCE_PERIOD / 2)
-    if samples[-1] >= len(time_axis):
-        raise SimulationError("relock run: the dither bits of the window run past the end of the run")
+    # stop soon after the last edge, so its bit is left out.
+    samples = np.searchsorted(time_axis, fref[k0:-1] + REFERENCE_PERIOD / 2)
+    if not len(samples) or samples[-1] >= len(time_axis):
+        raise SimulationError("relock run: the dither bits run past the end of the run")
     return Prbs.state_of(int(dith[sample] > setting.vdd / 2) for sample in samples)
 
 
@@ -398,15 +415,16 @@ def model_comparison(preset, table, response, settle, overshoot, prbs_state):
     """Settling and overshoot errors of the transistors against the model's run of the same start, in %,
     with the model's period offset in seconds.
 
-    The model's logic takes the KDCO and TV that the run loaded and the dither state the run had on its wake.
-    Its DCO starts at the period that the run's drift over the two cycles before the loop acts shows, because
-    the retained code meets N x FREF on the code runs only to about a code.
+    The model's logic takes the KDCO and TV that the run loaded and the dither state the run had on its wake,
+    and runs as many cycles past the step as the run's response holds. Its DCO starts at the period that the
+    run's drift over the two cycles before the loop acts shows, because the retained code meets N x FREF on
+    the code runs only to about a code.
     """
     from .. import model
 
     reference, offset = model.anchored_relock_response(response, table, preset["tap"], N, preset["k"], preset["f"],
                                                        preset["kdco"], preset["tv"], prbs_state=prbs_state,
-                                                       step=STEP, cycles=WINDOW)
+                                                       step=STEP, cycles=len(response) - 1)
     settle_error = agreement_pct(settle, reference.settle_cycles, SETTLE_RESOLUTION)
     overshoot_error = agreement_pct(overshoot, reference.overshoot, OVERSHOOT_RESOLUTION)
     return reference, offset, settle_error, overshoot_error

@@ -64,7 +64,7 @@ and signoff/dco_fine.limits.toml, and the open rows in signoff/pending.
 | Logic supply power, synthesis estimate (logic_estimate_mw) | 4.89 mW | 4.38 mW | 5.54 mW | 1 mW budget | lock run, Yosys and Liberty energies (CI) |
 | Relock from standby, 1 ns step at k0 + 2 (relock_cycles) | 20 cycles | 19 cycles | 19 cycles | 32 cycles or less | relock run, transistors, extracted fine stage (CI) |
 | Settling after the step (10 % band), transistors and model | 10.23 and 9.83 cycles (4.1 %) | 10.58 and 8.99 cycles (17.7 %) | 8.77 and 10.36 cycles (15.3 %) | agree within 20 % | relock run, transistors, extracted fine stage, and model (CI) |
-| Overshoot in the 16-cycle window, transistors and model | 4.39 and 1.72 % (155.8 %, missed) | 0.59 and 6.41 % (90.8 %, missed) | 3.15 and 1.43 % (120.4 %, missed) | agree within 20 % | relock run, transistors, extracted fine stage, and model (CI) |
+| Overshoot up to the lock flag, transistors and model | 4.39 and 1.72 % (155.8 %, missed) | 0.59 and 6.41 % (90.8 %, missed) | 3.15 and 1.43 % (120.4 %, missed) | agree within 20 % | relock run, transistors, extracted fine stage, and model (CI) |
 | Model's start period against the retained code's (model_offset_ps) | +0.162 ps | +0.233 ps | -0.179 ps | | relock run, transistors, and model (CI) |
 | Retained codes K and F for N = 12 | 2 and 175.45 | 0 and 58.36 | 5 and 182.60 | | code runs, transistors, extracted fine stage (CI) |
 | Mean fine step around F | 1.12 ps | 1.27 ps | 0.70 ps | 1.3 ps or less at slow | code runs, transistors, extracted fine stage (CI) |
@@ -140,7 +140,7 @@ devices brought it back to 630 MHz (note "DCO highest frequency on the extracted
 | Loop bench, ring runs for the first estimate | 186 | 142 | 224 |
 | Loop bench, code run on the loop deck | 403 (1 run) | 385 (1 run) | 474 (1 run) |
 | Loop bench, lock run, wake and 9 cycles | 1,077 (7,385) | 1,026 (7,302) | 1,230 (7,466) |
-| Loop bench, relock run, wake and 16 cycles past the step or the lock flag | 2,081 (14,536) | 1,914 (13,746) | 2,335 (14,026) |
+| Loop bench, relock run, wake to the lock flag | 2,081 (14,536) | 1,914 (13,746) | 2,335 (14,026) |
 | Loop bench, open-ring runs for the model's table | 347 | 333 | 416 |
 | Loop bench, all runs | 4,094 | 3,801 | 4,680 |
 | Model bench, all runs (fine-stage sweep on the 20 ps grid) | 946 | 935 | 967 |
@@ -221,7 +221,7 @@ part that has locked once keeps them:
 | Run | Start | Length | Figures |
 |---|---|---|---|
 | Lock run (loop bench, CI) | RUN rises on edge k0 with the retained codes, no phase error | 9 reference cycles after k0 | lock_error_ps over edges k0 + 1 to k0 + 8, spur_dbc, analog_power_mw, logic_estimate_mw, count check |
-| Relock run (loop bench, CI) | the same wake, every reference edge from k0 + 2 one nanosecond late | 16 cycles past the step, or until the lock flag rises if later, at most 32 cycles | relock_cycles from the lock flag, settle_cycles and overshoot_pct over the 16-cycle window, and the errors against the model's run of the same start, whose dither starts from the logic's LFSR state on the wake edge |
+| Relock run (loop bench, CI) | the same wake, every reference edge from k0 + 2 one nanosecond late | until the lock flag rises (at least to edge k0 + 15, whose bits give the dither state), at most 32 cycles | relock_cycles from the lock flag, settle_cycles and overshoot_pct over every reference edge past the step, and the errors against the model's run of the same start, whose dither starts from the logic's LFSR state on the wake edge |
 
 The register writes before the wake come on a burst of reference edges 2 ns apart, because the ring is
 stopped then and a static cycle at the 33 ps step limit still costs a quarter of a running one. The IP is

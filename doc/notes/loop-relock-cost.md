@@ -39,3 +39,8 @@ marker first rose 1.5 ns after the last window edge, and at slow the run stopped
 follows it (the last CKV rising edge at 395.96 ns, the window edge at 396.06 ns), so the response could
 not be read ("reference edge 17 ... lies outside the clock edges"). The marker now rises one and a half
 CKV periods plus 0.5 ns after that edge, and the rerun at slow read its figures.
+
+The window has since gone. The run ends when the lock flag rises, and the marker only holds it on to the CKV
+edge after edge k0 + 15, whose dither bit completes the LFSR state that the model's run starts from. The
+flag rose 19 to 20 cycles after the wake in the runs so far, later than the marker, so the relock run costs
+what it did with the window.
