@@ -62,16 +62,16 @@ and signoff/dco_fine.limits.toml, and the open rows in signoff/pending.
 | Count errors of the divider against CKV, lock and relock runs | 0 and 0 | 0 and 0 | 0 and 0 | none | lock and relock runs, transistors, extracted fine stage (CI) |
 | Analog supply power at 600 MHz (analog_power_mw) | 1.81 mW | 1.53 mW | 2.17 mW | 22 mW with the logic | lock run, transistors, extracted fine stage (CI) |
 | Logic supply power, synthesis estimate (logic_estimate_mw) | 4.89 mW | 4.38 mW | 5.54 mW | 1 mW budget | lock run, Yosys and Liberty energies (CI) |
-| Relock from standby, 1 ns step at k0 + 2 (relock_cycles) | 20 cycles | 19 cycles | 19 cycles | 32 cycles or less | relock run, transistors, extracted fine stage (CI) |
-| Settling after the step (10 % band), transistors and model | 10.23 and 9.83 cycles (4.1 %) | 10.58 and 8.99 cycles (17.7 %) | 8.77 and 10.36 cycles (15.3 %) | agree within 20 % | relock run, transistors, extracted fine stage, and model (CI) |
-| Overshoot up to the lock flag, transistors and model | 4.39 and 1.72 % (155.8 %, missed) | 0.59 and 6.41 % (90.8 %, missed) | 3.15 and 1.43 % (120.4 %, missed) | agree within 20 % | relock run, transistors, extracted fine stage, and model (CI) |
+| Relock from standby, 1 ns step at k0 + 2 (relock_cycles) | 20 cycles | 19 cycles | 19 cycles | 32 cycles or less | relock run, transistors, extracted fine stage (CI of the relock-flag commit) |
+| Settling after the step (10 % band), transistors and model | 10.23 and 9.83 cycles (4.1 %) | 10.58 and 8.99 cycles (17.7 %) | 8.77 and 10.36 cycles (15.3 %) | agree within 20 % | relock run, transistors, extracted fine stage, and model (CI of the relock-flag commit) |
+| Overshoot up to the lock flag, transistors and model | 5.30 and 2.67 % (98.7 %, missed) | 0.64 and 6.41 % (90.1 %, missed) | 3.44 and 1.43 % (140.3 %, missed) | agree within 20 % | relock run, transistors, extracted fine stage, and model (CI of the relock-flag commit) |
 | Model's start period against the retained code's (model_offset_ps) | +0.162 ps | +0.233 ps | -0.179 ps | | relock run, transistors, and model (CI) |
 | Retained codes K and F for N = 12 | 2 and 175.45 | 0 and 58.36 | 5 and 182.60 | | code runs, transistors, extracted fine stage (CI) |
 | Mean fine step around F | 1.12 ps | 1.27 ps | 0.70 ps | 1.3 ps or less at slow | code runs, transistors, extracted fine stage (CI) |
-| Cold start to lock, N = 8 to 12 | 4.3 to 5.3 us | 3.4 to 5.0 us | 4.6 to 5.6 us | 20 us or less | model bench, model on the extracted fine stage (CI) |
-| Closed-loop bandwidth, N = 8 to 12 | 1.951 to 2.065 MHz | 1.993 to 2.069 MHz | 1.879 to 2.059 MHz | 1.6 to 2.4 MHz | model bench, model on the extracted fine stage (CI) |
-| Peaking, N = 8 to 12 | 0.61 to 0.63 dB | 0.61 to 0.63 dB | 0.61 to 0.65 dB | 1 dB or less | model bench, model on the extracted fine stage (CI) |
-| Integrated jitter, quantization only (no DCO device noise) | 6.63 ps | 6.67 ps | 3.92 ps | 15 ps with the DCO noise | model bench, model on the extracted fine stage (CI) |
+| Cold start to lock, N = 8 to 12 | 4.3 to 5.3 us | 3.4 to 5.0 us | 4.6 to 5.6 us | 20 us or less | model bench, model on the extracted fine stage (CI of the relock-flag commit) |
+| Closed-loop bandwidth, N = 8 to 12 | 1.951 to 2.055 MHz | 1.993 to 2.052 MHz | 1.879 to 2.059 MHz | 1.6 to 2.4 MHz | model bench, model on the extracted fine stage (CI of the relock-flag commit) |
+| Peaking, N = 8 to 12 | 0.62 to 0.63 dB | 0.62 to 0.63 dB | 0.61 to 0.65 dB | 1 dB or less | model bench, model on the extracted fine stage (CI of the relock-flag commit) |
+| Integrated jitter, quantization only (no DCO device noise) | 6.61 ps | 6.64 ps | 3.94 ps | 15 ps with the DCO noise | model bench, model on the extracted fine stage (CI of the relock-flag commit) |
 | DCO highest frequency, K = 0, F = 0 | 918.8 MHz | 629.6 MHz | 1299.1 MHz | 600 MHz or more | dco bench, closed ring, extracted fine stage (CI) |
 | DCO lowest frequency, K = 15, F = 255 | 230.8 MHz | 163.4 MHz | 317.7 MHz | 400 MHz or less | dco bench, closed ring, extracted fine stage (CI) |
 | Worst overlap of a coarse step by the fine range | 16.9 % | 15.1 % | 16.0 % | 10 % or more | dco bench, open ring and fine stage, extracted fine stage (CI) |
@@ -95,8 +95,11 @@ commit that made `make loop` show its progress (a fresh clone with an empty home
 samples, labelled "CI of the progress commit". The CI run of the commit that put the fine-stage sweep of the
 dco and fine benches on a 37.5 ps grid (fresh clone, empty home folder, 57 min 5 s and 439 CPU-minutes, SIGNOFF
 OPEN and SIGNOFF PASS) gave the same loop and TDC figures and the DCO step figures labelled "CI of the fine-grid
-commit"; its model bench ran on that grid too, and the model bench has since gone back to the 20 ps grid, whose
-figures are those in the table (`signoff sim signoff/clockgen.toml model --corner fast` on the final tree).
+commit"; its model bench ran on that grid too, and the model bench has since gone back to the 20 ps grid. The CI
+run of the commit that ends the relock run at the lock flag, whose model bench times only the fine codes the
+model reads (fresh clone, empty home folder, 58 min 8 s and 449 CPU-minutes, SIGNOFF OPEN and SIGNOFF PASS),
+gave the same lock, relock and settling figures, the overshoots over the longer response, and the model
+figures, labelled "CI of the relock-flag commit".
 
 Every loop row that was met before still holds on the extracted fine stage: lock_typical, lock_corners,
 relock, spur, tdc_span, dco_fmin, dco_fmax, dco_overlap, cold_start, peaking, logic_reset and agree_settle.
@@ -137,23 +140,26 @@ devices brought it back to 630 MHz (note "DCO highest frequency on the extracted
 
 | Cost of a run, CPU seconds (accepted points), under CI's load | typ | slow | fast |
 |---|---|---|---|
-| Loop bench, ring runs for the first estimate | 186 | 142 | 224 |
-| Loop bench, code run on the loop deck | 403 (1 run) | 385 (1 run) | 474 (1 run) |
-| Loop bench, lock run, wake and 9 cycles | 1,077 (7,385) | 1,026 (7,302) | 1,230 (7,466) |
-| Loop bench, relock run, wake to the lock flag | 2,081 (14,536) | 1,914 (13,746) | 2,335 (14,026) |
-| Loop bench, open-ring runs for the model's table | 347 | 333 | 416 |
-| Loop bench, all runs | 4,094 | 3,801 | 4,680 |
-| Model bench, all runs (fine-stage sweep on the 20 ps grid) | 946 | 935 | 967 |
-| Model bench, its fine-stage sweep on the 20 ps grid | 784 | 755 | 811 |
-| dco bench, all runs | 1,018 | 1,048 | 987 |
-| dco bench, its fine-stage sweep on the 37.5 ps grid | 547 | 516 | 550 |
-| dco bench, a mismatch sample | 948 to 976 | | |
+| Loop bench, ring runs for the first estimate | 185 | 139 | 229 |
+| Loop bench, code run on the loop deck | 410 (1 run) | 385 (1 run) | 471 (1 run) |
+| Loop bench, lock run, wake and 9 cycles | 1,113 (7,385) | 1,051 (7,302) | 1,273 (7,466) |
+| Loop bench, relock run, wake to the lock flag | 2,163 (14,536) | 1,924 (13,746) | 2,380 (14,021) |
+| Loop bench, open-ring runs for the model's table | 371 | 359 | 434 |
+| Loop bench, all runs | 4,242 | 3,858 | 4,788 |
+| Model bench, all runs | 568 | 562 | 608 |
+| Model bench, its fine-stage decks at the codes the model reads, 20 ps grid | 385 (51 codes) | 359 (47 codes) | 434 (53 codes) |
+| dco bench, all runs | 1,082 | 1,114 | 1,033 |
+| dco bench, its fine-stage sweep on the 37.5 ps grid | 588 | 547 | 580 |
+| dco bench, a mismatch sample | 1,017 to 1,023 | | |
 
-The model bench's figures are from the CI run of the progress commit, whose model bench ran the 20 ps grid
-as the model bench does now; every other figure is from the CI run of the fine-grid commit (57 min 5 s and 439
-CPU-minutes in all). With the same accepted points, the loop runs cost up to 40 % more CPU there than in the
-CI run of the drawn-stage commit (765 s for the lock run at typ), because CI starts every run at once on 8
-cores and the CPU time of a run grows with the load.
+The figures are from the CI run of the relock-flag commit (58 min 8 s and 449 CPU-minutes in all). The
+model bench took 1,738 s of CPU over the three corners there, against 2,848 s with the full sweep in the CI
+run of the progress commit. The loop and dco benches took about 840 s more than in the CI run of the
+fine-grid commit with the same accepted points, because CI starts every run at once on 8 cores and the CPU
+time of a run grows with the load; the lock run at typ took 765 s in the CI run of the drawn-stage commit and
+1,113 s here. CI's 449 CPU-minutes are 29 over its budget of 420. The loop bench
+(215 minutes of the 449), the dco bench with its six mismatch samples (156) and the model bench (29) are the
+largest.
 
 Sign-off orders its runs by the specification's rows, so the DCO's nine runs come first. `make signoff`
 therefore starts every run at once (`-j 20`), and the dco and model benches and the fine stage's own
@@ -166,9 +172,9 @@ steps within 0.144 ps of the 20 ps grid for about 0.7 of its CPU. The model benc
 its loop gains are means over a few to a few tens of codes, and the 37.5 ps grid moved such a mean by 9 % at
 fast and the model's bandwidth at N = 10 from 1.88 to 1.70 MHz in the CI run of the fine-grid commit (note
 "Fine deck cost"). On that grid the model bench times only the fine codes that the model reads, some 50 a
-corner in three decks, which at fast gave the same cold starts and loop gains within 0.04 % as the full sweep for 438 s of
-CPU against 1,005 s, run side by side outside CI (note "Model bench measured every fine code"); the cost
-table above still shows the full sweep.
+corner in three decks. At fast it gave the same cold starts and loop gains within 0.04 % as the full sweep
+for 438 s of CPU against 1,005 s, run side by side outside CI, and at typ bandwidths within 0.5 % (note
+"Model bench measured every fine code").
 
 ![Lock at typical](doc/plots/lock_typ.png)
 

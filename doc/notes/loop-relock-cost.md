@@ -43,4 +43,5 @@ CKV periods plus 0.5 ns after that edge, and the rerun at slow read its figures.
 The window has since gone. The run ends when the lock flag rises, and the marker only holds it on to the CKV
 edge after edge k0 + 15, whose dither bit completes the LFSR state that the model's run starts from. The
 flag rose 19 to 20 cycles after the wake in the runs so far, later than the marker, so the relock run costs
-what it did with the window.
+what it did with the window (14,536, 13,746 and 14,021 accepted points at typ, slow and fast in the CI run
+of the relock-flag commit, against 14,536, 13,746 and 14,026 with the window).

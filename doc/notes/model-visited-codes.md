@@ -27,6 +27,17 @@ extracted fine stage, runs new_model_fast and base_model_fast side by side):
 | Bandwidth at N = 9 to 12 | | within 0.1 kHz |
 | Quantization jitter at N = 12 | 3.920 ps | 3.939 ps |
 
+At typ the CI run's model bench (below) against a full sweep run alone afterwards (run base_model_typ)
+gave periods within 0.006 ps at the 51 codes, the same cold-start times and coarse codes, fine codes within
+0.02 of a code, gain ratios within 0.4 %, bandwidths
+within 0.5 % (2.0551 against 2.0647 MHz at N = 10) and quantization jitter 6.606 against 6.633 ps. Single
+steps between measured neighbours moved by 0.0025 ps rms, under a tenth of the 20 ps deck's own grid residue
+(about 0.034 ps rms at typ, note "Fine deck cost"), so one lead slot a run of codes was kept.
+
+In the CI run of the relock-flag commit the bench measured 51, 47 and 53 codes at typ, slow and fast in
+three decks each, for 385, 359 and 434 s of CPU under CI's load, and the whole bench took 568, 562 and 608 s
+against 946, 935 and 967 s with the full sweep in the CI run of the progress commit.
+
 The jitter run is 16,384 cycles of the dithered loop, so periods 0.003 ps apart move it by 0.5 %. A deck
 with jumps costs about 4.2 s of CPU a slot against 3.1 s in the full sweep, because the lines of a jump all
 move at once.
