@@ -61,7 +61,7 @@ and signoff/dco_fine.limits.toml, and the open rows in signoff/pending.
 | Reference spur at CLK_OUT | -52.2 dBc | -56.1 dBc | -52.6 dBc | -35 dBc or less | lock run, transistors, extracted fine stage (CI) |
 | Count errors of the divider against CKV, lock and relock runs | 0 and 0 | 0 and 0 | 0 and 0 | none | lock and relock runs, transistors, extracted fine stage (CI) |
 | Analog supply power at 600 MHz (analog_power_mw) | 1.81 mW | 1.53 mW | 2.17 mW | 22 mW with the logic | lock run, transistors, extracted fine stage (CI) |
-| Logic supply power, synthesis estimate (logic_estimate_mw) | 4.89 mW | 4.38 mW | 5.54 mW | 1 mW budget | lock run, Yosys and Liberty energies (CI) |
+| Logic supply power, synthesis estimate (logic_estimate_mw) | 4.93 mW | 4.42 mW | 5.59 mW | 1 mW budget | lock run, Yosys and Liberty energies (CI of the relock-flag commit) |
 | Relock from standby, 1 ns step at k0 + 2 (relock_cycles) | 20 cycles | 19 cycles | 19 cycles | 32 cycles or less | relock run, transistors, extracted fine stage (CI of the relock-flag commit) |
 | Settling after the step (10 % band), transistors and model | 10.23 and 9.83 cycles (4.1 %) | 10.58 and 8.99 cycles (17.7 %) | 8.77 and 10.36 cycles (15.3 %) | agree within 20 % | relock run, transistors, extracted fine stage, and model (CI of the relock-flag commit) |
 | Overshoot up to the lock flag, transistors and model | 5.30 and 2.67 % (98.7 %, missed) | 0.64 and 6.41 % (90.1 %, missed) | 3.44 and 1.43 % (140.3 %, missed) | agree within 20 % | relock run, transistors, extracted fine stage, and model (CI of the relock-flag commit) |
