@@ -9,6 +9,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from .. import tables
 from ..spice import ROOT
 
 CASES = ROOT / "tests" / "logic"
@@ -17,6 +18,7 @@ TOPLEVEL = "ctrl"
 RESULTS = "results.xml"
 # The reset case writes the count of unknown output bits here, in the folder the cases run in.
 UNKNOWN_FILE = "unknown_outputs.json"
+CORNERS = ("typ", "slow", "fast")
 
 
 class BenchError(RuntimeError):
@@ -65,6 +67,20 @@ def read_unknown(path):
     if not isinstance(count, int) or isinstance(count, bool) or count < 0:
         raise BenchError(f"{path} gives {count!r} unknown output bits")
     return count
+
+
+def check_tables(root=ROOT):
+    """Fail when a corner's DCO table is missing or was made from netlists that have changed since."""
+    for corner in CORNERS:
+        path = Path(root, "tests", "cases", f"dco_table_{corner}.json")
+        try:
+            table = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise BenchError(f"{path.name} is not readable ({error}); run 'make tables CORNER={corner}'") from None
+        try:
+            tables.check_sources(table, corner, root)
+        except tables.StaleTable as error:
+            raise BenchError(str(error)) from None
 
 
 def sources():
@@ -119,6 +135,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
+        check_tables()
         run = simulate(folder)
         cases = read_results(run / RESULTS)
         unknown = read_unknown(run / UNKNOWN_FILE)

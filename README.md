@@ -83,7 +83,7 @@ and signoff/dco_fine.limits.toml, and the open rows in signoff/pending.
 | TDC tap | 31.8 ps | 44.8 ps | 23.1 ps | 21.5 ps or more at fast | tdc bench (CI) |
 | CKV fall to CKR rise at 400 MHz, 0.5 pF | 296 ps | 411 ps | 220 ps | | `make decks` (benches/retime.sp) |
 | CKV to CLK_OUT, rise and fall into 200 fF | 186 ps, 62 and 54 ps | 259 ps, 87 and 77 ps | 138 ps, 45 and 41 ps | | `make decks` (benches/outbuf.sp) |
-| Logic bench: failed cases, unknown outputs after reset | 3 of 31, 0 | | | none, none | logic bench, Icarus (CI) |
+| Logic bench: failed cases, unknown outputs after reset | 0 of 31, 0 | | | none, none | logic bench, Icarus, on the DCO tables of the drawn fine stage (`signoff sim signoff/clockgen.toml logic`, before the CI run of the tables commit) |
 
 The runs: (CI) one whole `bash .ci/run` on a fresh clone of the commit that put the benches on the extracted
 fine stage (`signoff run signoff/clockgen.toml` and `signoff run signoff/dco_fine.toml`, whose benches
@@ -107,8 +107,9 @@ The rebuilt fine stage also brings dco_monotonic, dco_monotonic_mismatch and ban
 even enough that the model's loop gain stays within 5 % of the normalization's estimate at every N and
 corner. The overshoots of the relock step still do not agree between transistors and model. They differ by
 about one TDC tap of the 1 ns step, a large part of overshoots of a few per cent (note "Model and transistors
-on the relock step"). The logic bench's three misses come from the DCO tables of the first fine stage, which
-the logic bench still reads. Each open row stands on the pending list with its reason.
+on the relock step"). The logic bench now reads DCO tables measured on the drawn fine stage, each with the
+hashes of the netlists that made it, and passes all its cases, so logic_bench and its fault logic_band_settle
+are met (note "Logic bench"). Each open row stands on the pending list with its reason.
 
 ### Drawn fine stage
 

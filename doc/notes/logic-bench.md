@@ -35,12 +35,27 @@ against FREF, which the checks use.
 ## Tables
 
 The cases read the DCO code-to-period table of each corner from tests/cases/dco_table_typ.json,
-dco_table_slow.json and dco_table_fast.json, in the model's JSON form. Each holds the periods at F = 0,
-128 and 255 for every coarse code and at every fine code of its calibration code, with the TDC tap
-(`tap_s`) and the dither step (`dither_s`) in seconds. The plant draws the period straight between
-measured codes. A reversed step is the dco bench's row to judge, so the tables are read as measured and
-the logic has to lock through it (the slow table has 7 at K = 1). Several cases scale a table by a
-constant factor, which keeps its shape and moves the target against its bands.
+dco_table_slow.json and dco_table_fast.json, in the model's JSON form, with the TDC tap (`tap_s`) and the
+dither step (`dither_s`) in seconds. Each holds all 256 fine codes at every coarse code: the fine stage's
+own sweep (extracted from its layout, 20 ps step limit, as the dco bench takes it), placed on each coarse
+code's runs at F = 0, 128 and 255 by the mean offset at those codes (clockgen/tables.py, stage_rows). A
+reversed step is the dco bench's row to judge, so the tables are read as measured and the logic has to lock
+through one; the present tables hold none. Several cases scale a table by a constant factor, which keeps
+its shape and moves the target against its bands.
+
+Each table records SHA-256 hashes of the files that made it, in two parts: the DCO part (spice/dco_core.sp,
+spice/dco_fine.sp, spice/dco.sp and layout/dco_fine.py, which stands for the extracted netlist) and the TDC
+part (spice/tdc.sp). The bench fails before it builds ctrl when a table is missing or a hash differs, and
+names the command that remakes it: `make tables CORNER=X`, or `python3 -m clockgen.tables --corner X --part
+tdc` (about 30 s) when only tdc.sp changed. The tables were made on the drawn fine stage (1,022, 1,043 and
+937 s of CPU at typ, slow and fast), and their TDC part again on the present bank of clocked-inverter
+latches (22 s of CPU at typ; taps of 32.02, 45.02 and 23.32 ps at typ, slow and fast).
+
+On these tables the bench passes all 31 cases with no unknown output (`signoff sim signoff/clockgen.toml
+logic --out build/logic_sim`, 21.4 s of CPU), where the tables of the first fine stage left three
+fine_segment cases across F = 128 missed (design review, finding 12). The bench run on a copy of the tree
+with the fault logic_band_settle (signoff/faults/logic_band_settle.patch) applied missed three cases: both
+band_search_run_low cases, at typ and slow, and fine_segment across F = 128 at slow.
 
 ## Cases
 
@@ -73,7 +88,8 @@ the project with `patch -p1`, and the bench on that copy gave failures = 14 agai
 RTL. Both band_search_run_low cases fail (SEL changed with RUN high at edges 4, 26, 48 and 70 of the
 cold start), and the shifted windows also move the measured KDCO so that fine_segment typ varactor and
 slow across miss the bandwidth (2.40 and 3.39 MHz). Sign-off can only see the fault once the clean RTL
-passes every case.
+passes every case. On the tables of the drawn fine stage the clean RTL passes all 31 cases and the copy
+with the fault misses three (section Tables), so the fault is now seen.
 
 ## Runs and failures
 
@@ -104,7 +120,8 @@ Failures met:
   32-code mean, and so do the slow and fast ones now: the bench (`signoff sim signoff/clockgen.toml logic`)
   gives 3 failures of 31, fine_segment across at every corner, with loop gains of 1.252, 1.145 and 1.146
   and bandwidths of 2.79, 2.43 and 2.43 MHz at typ, slow and fast. The earlier tables, from the 20 ps
-  sweep, gave 2.69 MHz at typ and hid the other two under the sweep's scatter.
+  sweep, gave 2.69 MHz at typ and hid the other two under the sweep's scatter. The tables of the drawn fine stage, whose
+  steps are even across F = 128, clear all three.
 - out_en rose when the loop closed, 96 cycles before lock in the cold start and 8 cycles before it in
   a recalibration, while review case R5's fix releases it at lock. The logic now releases it at lock.
 - On wake, out_en rises with RUN on k0. The cases first expected it with the first valid sample
