@@ -83,7 +83,7 @@ and signoff/dco_fine.limits.toml, and the open rows in signoff/pending.
 | TDC tap | 31.8 ps | 44.8 ps | 23.1 ps | 21.5 ps or more at fast | tdc bench (CI) |
 | CKV fall to CKR rise at 400 MHz, 0.5 pF | 296 ps | 411 ps | 220 ps | | `make decks` (benches/retime.sp) |
 | CKV to CLK_OUT, rise and fall into 200 fF | 186 ps, 62 and 54 ps | 259 ps, 87 and 77 ps | 138 ps, 45 and 41 ps | | `make decks` (benches/outbuf.sp) |
-| Logic bench: failed cases, unknown outputs after reset | 0 of 31, 0 | | | none, none | logic bench, Icarus, on the DCO tables of the drawn fine stage (`signoff sim signoff/clockgen.toml logic`, before the CI run of the tables commit) |
+| Logic bench: failed cases, unknown outputs after reset | 0 of 31, 0 | | | none, none | logic bench, Icarus, on the DCO tables of the drawn fine stage (CI of the tables commit) |
 
 The runs: (CI) one whole `bash .ci/run` on a fresh clone of the commit that put the benches on the extracted
 fine stage (`signoff run signoff/clockgen.toml` and `signoff run signoff/dco_fine.toml`, whose benches
@@ -99,7 +99,10 @@ commit"; its model bench ran on that grid too, and the model bench has since gon
 run of the commit that ends the relock run at the lock flag, whose model bench times only the fine codes the
 model reads (fresh clone, empty home folder, 58 min 8 s and 449 CPU-minutes, SIGNOFF OPEN and SIGNOFF PASS),
 gave the same lock, relock and settling figures, the overshoots over the longer response, and the model
-figures, labelled "CI of the relock-flag commit".
+figures, labelled "CI of the relock-flag commit". The CI run of the commit that put the logic bench on DCO tables of
+the drawn fine stage (fresh clone, empty home folder, 43 min 5 s and 330 CPU-minutes, SIGNOFF OPEN and SIGNOFF
+PASS, with the fault logic_band_settle caught) gave the same loop, model, DCO and TDC figures and the logic
+bench's figure labelled "CI of the tables commit".
 
 Every loop row that was met before still holds on the extracted fine stage: lock_typical, lock_corners,
 relock, spur, tdc_span, dco_fmin, dco_fmax, dco_overlap, cold_start, peaking, logic_reset and agree_settle.
