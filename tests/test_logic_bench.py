@@ -94,7 +94,7 @@ def test_build_failure_fails(tmp_path, monkeypatch, capsys):
 def copy_tree(root):
     """The tree's table sources and its three DCO tables."""
     names = [name for part in tables.SOURCES.values() for name in part]
-    names += [f"tests/cases/dco_table_{corner}.json" for corner in logic.CORNERS]
+    names += [f"tests/cases/dco_table_{corner}.json" for corner in tables.CORNERS]
     for name in names:
         target = root / name
         target.parent.mkdir(parents=True, exist_ok=True)

@@ -18,7 +18,6 @@ TOPLEVEL = "ctrl"
 RESULTS = "results.xml"
 # The reset case writes the count of unknown output bits here, in the folder the cases run in.
 UNKNOWN_FILE = "unknown_outputs.json"
-CORNERS = ("typ", "slow", "fast")
 
 
 class BenchError(RuntimeError):
@@ -71,7 +70,7 @@ def read_unknown(path):
 
 def check_tables(root=ROOT):
     """Fail when a corner's DCO table is missing or was made from netlists that have changed since."""
-    for corner in CORNERS:
+    for corner in tables.CORNERS:
         path = Path(root, "tests", "cases", f"dco_table_{corner}.json")
         try:
             table = json.loads(path.read_text())
