@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who took no part in it. They worked concrete
 cases through the plan by reading and arithmetic, with a sampled loop model for the loop figures, and
 reported nine faults, all of high severity. A second reading of the plan and the specification added
-the five cases R1 to R5. The review of the first-cut loop found seven more (10 to 16). The table keeps
+the five cases R1 to R5. The review of the first-cut loop found seven more (10 to 16), and the review of the relock loop six
+(17 to 22), of which the table holds the one begun so far (20). The table keeps
 each case, its fix and the test or run that covers it. A test marked *not built* does not exist yet, and
 the part it needs is on the pending list (signoff/pending).
 
@@ -182,6 +183,18 @@ the part it needs is on the pending list (signoff/pending).
        run loads the retained codes through the register block's code-load.
      - Loop rows lock_typical and lock_corners. Unit tests of the period, code and tap measurements
        (tests/test_measure.py) and of the fractional preset (tests/rtl/tb_ctrl_loop.sv).
+   * - 20
+     - The loop runs loaded a KDCO from the mean step over the code runs' codes, while the logic
+       measures it at its acquired code plus and minus 16, and the logic bench read DCO tables of a
+       fine stage that no longer existed.
+     - high
+     - The logic bench's tables hold every fine code at every coarse code of the drawn fine stage
+       (its own sweep placed on the coarse runs), each with the SHA-256 of the netlists that made its
+       DCO and TDC parts, and the bench stops on a missing or stale table. The loaded KDCO from the
+       acquired code plus and minus 16: *not built*.
+     - Logic bench, 31 of 31 cases on those tables, and the fault logic_band_settle, which it catches
+       (CI of the tables commit). Unit tests of the rows, the hashes and the stale-table stop
+       (tests/test_tables.py, tests/test_logic_bench.py).
    * - R1
      - A coarse code changed on the running ring can leave three edges circulating (mux A falls
        while the newly enabled gates are still low), so the ring runs near three times its
