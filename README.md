@@ -68,7 +68,7 @@ and signoff/dco_fine.limits.toml, and the open rows in signoff/pending.
 | Model's start period against the retained code's (model_offset_ps) | +0.162 ps | +0.233 ps | -0.179 ps | | relock run, transistors, and model (CI) |
 | Retained codes K and F for N = 12 | 2 and 175.45 | 0 and 58.36 | 5 and 182.60 | | code runs, transistors, extracted fine stage (CI) |
 | Mean fine step around F | 1.12 ps | 1.27 ps | 0.70 ps | 1.3 ps or less at slow | code runs, transistors, extracted fine stage (CI) |
-| Cold start to lock, N = 8 to 12 | 4.3 to 5.3 us | 3.4 to 5.0 us | 4.6 to 5.6 us | 20 us or less | model bench, model on the extracted fine stage (CI of the relock-flag commit) |
+| Cold start to lock, N = 8 to 12, in the model's calibration sequence | 4.3 to 5.3 us | 3.4 to 5.0 us | 4.6 to 5.6 us | 20 us or less | model bench, model on the extracted fine stage (CI of the relock-flag commit) |
 | Closed-loop bandwidth, N = 8 to 12 | 1.951 to 2.055 MHz | 1.993 to 2.052 MHz | 1.879 to 2.059 MHz | 1.6 to 2.4 MHz | model bench, model on the extracted fine stage (CI of the relock-flag commit) |
 | Peaking, N = 8 to 12 | 0.62 to 0.63 dB | 0.62 to 0.63 dB | 0.61 to 0.65 dB | 1 dB or less | model bench, model on the extracted fine stage (CI of the relock-flag commit) |
 | Integrated jitter, quantization only (no DCO device noise) | 6.61 ps | 6.64 ps | 3.94 ps | 15 ps with the DCO noise | model bench, model on the extracted fine stage (CI of the relock-flag commit) |
@@ -203,16 +203,31 @@ half periods plus the CKR delay. The logic registers both on the falling edge of
 still high, forms the phase error in CKV periods from the count change against N and the change of the
 TDC reading divided by TV, and runs the proportional-integral filter (Kp = 0.165, Ki = 2.5e-3, designed in
 z with the two-cycle latency, scaled by 1/KDCO) and a first-order sigma-delta modulator on the 8-bit fine
-code. The coarse code stays frozen, so tracking moves only the fine code.
+code. The coarse code stays frozen, so tracking moves only the fine code, and the loop follows a supply
+or temperature change after the band search only as far as the fine range left on either side of the
+acquired code. A larger change rails F and raises lol, and a new cold start (CTRL start) is then needed.
+One calibration therefore does not hold lock over the whole supply and temperature range.
 
-A cold start runs the binary band search at F = 21 with RUN low while SEL and EN change, then the
-normalization (KDCO from F held at the acquired code minus and plus 16, TV from the wrap of the TDC
-reading), and closes the loop. CLK_OUT is enabled at lock through the output buffer's CKV-synchronous
-enable. In standby the output is disabled one reference edge before RUN stops the ring, and every code
-and the integrator are kept. A wake raises RUN and the output enable together, and the first valid
-sample zeroes the phase reference. The register block (rtl/control_registers.sv) also takes a code-load
-of COARSE, FINE with its fraction, KDCO and TV, which restores codes saved across a power-down and enters
-calibrated standby. The registers and the sequence are in the note "Control logic".
+A cold start runs the binary band search at F = 21 with RUN low while SEL and EN change, then the fine
+search and the normalization (KDCO from F held at the acquired code minus and plus 16, TV from the wrap
+of the TDC reading), and closes the loop. CLK_OUT is enabled at lock through the output buffer's
+CKV-synchronous enable. If F settles within 16 codes of an end of the fine range at the first lock, or
+sits on a rail for 16 cycles before it, K steps once toward the middle and the fine search, TV and
+normalization run again. A start whose fine search gives too few TV estimates also holds F until it has
+them. Both paths take longer than a plain start. The logic's testbench (tb_ctrl_loop, behavioural plant
+at N = 10, note "Control logic") locks in 5.5 us without the coarse step and in 9.4 us with it. Which N
+takes a longer path moves with small differences of the DCO's steps, so it differs from part to part. The
+cold starts in the results table come from the model's own calibration sequence (note "Sampled loop
+model"), not from the logic's, and they do not bound these longer paths.
+
+In standby the output is disabled one reference edge before RUN stops the ring, and every code and the
+integrator are kept. A wake raises RUN and the output enable together, and the first valid sample zeroes
+the phase reference. The relock figures hold when the part wakes at the supply and temperature at which
+it entered standby. A change during standby leaves a frequency error that the integral path removes only
+over tens of cycles, and such a relock can take well over 32 cycles. The register block
+(rtl/control_registers.sv) also takes a code-load of COARSE, FINE with its fraction, KDCO and TV, which
+restores codes saved across a power-down and enters calibrated standby. The registers and the sequence
+are in the note "Control logic".
 
 The loop bench (clockgen/benches/loop.py) starts every run from codes it measures on the loop deck, as a
 part that has locked once keeps them:
